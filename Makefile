@@ -1,0 +1,52 @@
+# Isstune: build, main job and tests.
+#   make netlist   xschem leaf cells -> build/xschem/*.spice
+#   make run       the main job: bench tune at the typical corner
+#   make test      pytest, then signoff run on each configuration in signoff/, then the open list
+#   make lock      copy the specification's locked files into the project (outside CI)
+
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all netlist run test pytest signoff pending lock clean
+
+all: netlist
+
+netlist: $(NETLISTS) build/stress/measure.inc
+
+# The start-up deck's device-stress lines, typed out from the netlists.
+build/stress/measure.inc: $(NETLISTS) benches/vcosim.py spice/isstune.spice spice/inductors.spice
+	$(PYTHON) benches/vcosim.py includes build/stress
+
+# One xschem process a cell; undo_type memory lets several start together.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+run: netlist
+	signoff sim signoff/isstune.toml tune --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@status=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; signoff run $$c || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== Open items (signoff/pending): not yet met or not yet built"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+test: pytest signoff pending
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+* tail_op: tail current in both bands and its turn-on time after en
+* top is held at vtop (1.1 V; the slow, cold check uses 1.25 V, where the core puts top
+* at 1.62 V, -40 C). iref is 50 uA from a current source with 1 MOhm beside it; en and band
+* are driven as 0/vdd through 1 kOhm with 50 ps edges; nbias carries an estimate of the
+* buffer sinks' gate capacitance. Each band is one transient: en rises at 5 ns, the tail
+* current (into top) is read at 150 ns (itail_ma_b0, itail_ma_b1), and tail_on_ns is the
+* time from en's edge to 90% of that current (the larger of the two bands). An operating
+* point with en high prints leg A's vdd - top against its Vdsat (the rule: margin >= 0.1 V).
+* Corner: tt, 27 C, 1.8 V here; other corners swap the .lib section, .temp, vdd and vtop.
+.option num_threads=1
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8 vtop=1.1
+.include build/xschem/tail.spice
+
+xtail vdd 0 iref en band top nbias tail
+vdd vdd 0 dc {vdd}
+vtop top 0 dc {vtop}
+iref 0 iref dc 50u
+rref iref 0 1meg
+ven ens 0 dc 0 pulse(0 {vdd} 5n 50p 50p 1 2)
+ren ens en 1k
+vband bands 0 dc {vdd}
+rband bands band 1k
+* estimate: gates of the buffer's two 0.8 mA sinks (2 x 32 fingers, 4 x 0.5 um)
+cnb nbias 0 2p
+
+.control
+set num_threads=1
+* band 1 (legs A and B), then band 0 (leg A)
+tran 0.05n 150n 0 0.1n
+let itail = i(vtop)*1e3
+meas tran ifin1 find itail at=149n
+let i90 = 0.9*ifin1
+meas tran t901 when itail=i90 rise=1
+let ton1 = (t901 - 5.025e-9)*1e9
+meas tran nbias_v find v(nbias) at=149n
+echo "itail_ma_b1 = $&ifin1"
+echo "tail_on_ns_b1 = $&ton1"
+echo "nbias_v = $&nbias_v"
+alter vband dc = 0
+tran 0.05n 150n 0 0.1n
+let itail = i(vtop)*1e3
+meas tran ifin0 find itail at=149n
+let i90 = 0.9*ifin0
+meas tran t900 when itail=i90 rise=1
+let ton0 = (t900 - 5.025e-9)*1e9
+echo "itail_ma_b0 = $&ifin0"
+echo "tail_on_ns_b0 = $&ton0"
+let ton = tran1.ton1
+if tran2.ton0 > tran1.ton1
+  let ton = tran2.ton0
+end
+echo "tail_on_ns = $&ton"
+* headroom of leg A at this top, en held high: vdd - top against its Vdsat
+let vddv = v(vdd)[0]
+alter ven dc = $&vddv
+op
+let lega_vsd = v(vdd) - v(top)
+let lega_vdsat = @m.xtail.xmpa.msky130_fd_pr__pfet_01v8[vdsat]
+let lega_margin = lega_vsd - lega_vdsat
+echo "lega_vsd_v = $&lega_vsd"
+echo "lega_vdsat_v = $&lega_vdsat"
+echo "lega_margin_v = $&lega_margin"
+.endc
+.end

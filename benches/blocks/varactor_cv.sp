@@ -1,0 +1,128 @@
+* varactor_cv: small-signal differential C-V of the varactor pair, and its Q.
+* Thirteen copies of the pair, one per vtune point (0.3 to 1.5 V in 0.1 V steps),
+* each driven differentially (+0.5 / -0.5 V AC on tp / tn about a 0.9 V common
+* mode); differential C = Im(Y)/w with Y = I(tp)/V(tp - tn), so a capacitor C from
+* each of tp and tn to ground reads C/2. vtune is fed through 1 kOhm.
+* Prints cv_c_0p3 .. cv_c_1p5 (pF, at 1.7 GHz), cv_dc_pf (1.5 V minus 0.3 V),
+* cv_reversals (adjacent points where C falls as vtune rises), q_1p9 (Q at
+* 1.9 GHz, vtune 0.9 V) and q_min_1p9 (lowest Q at 1.9 GHz over the 13 points).
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/xschem/varactor.spice
+.options num_threads=1
+.temp 27
+vdd vdd 0 1.8
+vcm cm 0 0.9
+
+* vtune = 0.3 V
+vt0p3 vs0p3 0 0.3
+rt0p3 vs0p3 vt0p3x 1k
+vp0p3 tp0p3 cm dc 0 ac 0.5
+vn0p3 tn0p3 cm dc 0 ac -0.5
+xv0p3 tp0p3 tn0p3 vt0p3x vdd 0 varactor
+* vtune = 0.4 V
+vt0p4 vs0p4 0 0.4
+rt0p4 vs0p4 vt0p4x 1k
+vp0p4 tp0p4 cm dc 0 ac 0.5
+vn0p4 tn0p4 cm dc 0 ac -0.5
+xv0p4 tp0p4 tn0p4 vt0p4x vdd 0 varactor
+* vtune = 0.5 V
+vt0p5 vs0p5 0 0.5
+rt0p5 vs0p5 vt0p5x 1k
+vp0p5 tp0p5 cm dc 0 ac 0.5
+vn0p5 tn0p5 cm dc 0 ac -0.5
+xv0p5 tp0p5 tn0p5 vt0p5x vdd 0 varactor
+* vtune = 0.6 V
+vt0p6 vs0p6 0 0.6
+rt0p6 vs0p6 vt0p6x 1k
+vp0p6 tp0p6 cm dc 0 ac 0.5
+vn0p6 tn0p6 cm dc 0 ac -0.5
+xv0p6 tp0p6 tn0p6 vt0p6x vdd 0 varactor
+* vtune = 0.7 V
+vt0p7 vs0p7 0 0.7
+rt0p7 vs0p7 vt0p7x 1k
+vp0p7 tp0p7 cm dc 0 ac 0.5
+vn0p7 tn0p7 cm dc 0 ac -0.5
+xv0p7 tp0p7 tn0p7 vt0p7x vdd 0 varactor
+* vtune = 0.8 V
+vt0p8 vs0p8 0 0.8
+rt0p8 vs0p8 vt0p8x 1k
+vp0p8 tp0p8 cm dc 0 ac 0.5
+vn0p8 tn0p8 cm dc 0 ac -0.5
+xv0p8 tp0p8 tn0p8 vt0p8x vdd 0 varactor
+* vtune = 0.9 V
+vt0p9 vs0p9 0 0.9
+rt0p9 vs0p9 vt0p9x 1k
+vp0p9 tp0p9 cm dc 0 ac 0.5
+vn0p9 tn0p9 cm dc 0 ac -0.5
+xv0p9 tp0p9 tn0p9 vt0p9x vdd 0 varactor
+* vtune = 1.0 V
+vt1p0 vs1p0 0 1.0
+rt1p0 vs1p0 vt1p0x 1k
+vp1p0 tp1p0 cm dc 0 ac 0.5
+vn1p0 tn1p0 cm dc 0 ac -0.5
+xv1p0 tp1p0 tn1p0 vt1p0x vdd 0 varactor
+* vtune = 1.1 V
+vt1p1 vs1p1 0 1.1
+rt1p1 vs1p1 vt1p1x 1k
+vp1p1 tp1p1 cm dc 0 ac 0.5
+vn1p1 tn1p1 cm dc 0 ac -0.5
+xv1p1 tp1p1 tn1p1 vt1p1x vdd 0 varactor
+* vtune = 1.2 V
+vt1p2 vs1p2 0 1.2
+rt1p2 vs1p2 vt1p2x 1k
+vp1p2 tp1p2 cm dc 0 ac 0.5
+vn1p2 tn1p2 cm dc 0 ac -0.5
+xv1p2 tp1p2 tn1p2 vt1p2x vdd 0 varactor
+* vtune = 1.3 V
+vt1p3 vs1p3 0 1.3
+rt1p3 vs1p3 vt1p3x 1k
+vp1p3 tp1p3 cm dc 0 ac 0.5
+vn1p3 tn1p3 cm dc 0 ac -0.5
+xv1p3 tp1p3 tn1p3 vt1p3x vdd 0 varactor
+* vtune = 1.4 V
+vt1p4 vs1p4 0 1.4
+rt1p4 vs1p4 vt1p4x 1k
+vp1p4 tp1p4 cm dc 0 ac 0.5
+vn1p4 tn1p4 cm dc 0 ac -0.5
+xv1p4 tp1p4 tn1p4 vt1p4x vdd 0 varactor
+* vtune = 1.5 V
+vt1p5 vs1p5 0 1.5
+rt1p5 vs1p5 vt1p5x 1k
+vp1p5 tp1p5 cm dc 0 ac 0.5
+vn1p5 tn1p5 cm dc 0 ac -0.5
+xv1p5 tp1p5 tn1p5 vt1p5x vdd 0 varactor
+
+.control
+set num_threads=1
+* 1.7 GHz: the C-V points
+ac lin 1 1.7e9 1.7e9
+set prev = 0
+set rev = 0
+set first = 1
+foreach k 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3 1p4 1p5
+  let cpf = imag(-i(vp$k))/(2*pi*1.7e9)*1e12
+  echo "cv_c_$k = $&cpf"
+  if $first = 0
+    let nrev = $rev + (cpf lt $prev)
+    set rev = $&nrev
+  end
+  set first = 0
+  set prev = $&cpf
+end
+let cdelta = (imag(-i(vp1p5)) - imag(-i(vp0p3)))/(2*pi*1.7e9)*1e12
+echo "cv_dc_pf = $&cdelta"
+echo "cv_reversals = $rev"
+* 1.9 GHz: Q of the pair
+ac lin 1 1.9e9 1.9e9
+let qmin = 1e9
+foreach k 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3 1p4 1p5
+  let qk = imag(-i(vp$k))/real(-i(vp$k))
+  if qk < qmin
+    let qmin = qk
+  end
+end
+let q09 = imag(-i(vp0p9))/real(-i(vp0p9))
+echo "q_1p9 = $&q09"
+echo "q_min_1p9 = $&qmin"
+.endc
+.end

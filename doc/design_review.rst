@@ -1,0 +1,110 @@
+Design review
+=============
+
+The architecture plan was reviewed before design work by reviewers who had no part in it
+and who had only the requirements and the plan; they worked concrete cases through it by
+hand arithmetic, and each fault below came with a failing case. A second round of cases,
+also found by reading the plan and the specification, follows as R2-1 to R2-3. The
+table gives the failing case, its severity, the fix (or why there is none), and the test
+or run of this project that covers it; "pending" names the open item in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Low band code 0 against high band code 15: planned 55 MHz overlap falls to +13 to
+       -21 MHz, because L2 in series with its two DC blocks is dispersive and the off L2
+       branch adds 0.10-0.20 pF to the low band only.
+     - serious
+     - Frequency plan solved at f with both effects: L2 6.6 nH, C_min 2.71 pF, LSB
+       0.143 pF, varactor swing 0.60 pF, 3.5% end margins.
+     - tune overlap_mhz at every corner (band overlap included); model bench off-branch
+       and dispersion: pending (model not built).
+   * - DR-2
+     - Varactor gates DC-coupled with the well on S/D: C-V U-shaped over 0.3-1.5 V, or
+       its edge outside the window when cold.
+     - serious
+     - Inversion-mode pair, n-well at vdd, S/D at vtune, gates MIM-coupled and biased
+       near 0.25 V.
+     - sweep vtune_reversals (project row vtune_monotonic) at tt; model bench
+       cv_reversals at every corner: pending (model not built).
+   * - DR-3
+     - ss_cold, 1.62 V: NMOS + PMOS DC-coupled stack needs about 1.7 V; tail in triode.
+     - serious
+     - PMOS pair cross-coupled through MIM, gates biased low; tail headroom at ss_cold.
+     - startup t90_ns and tune idd_ma, swing_min_v at ss_cold.
+   * - DR-4
+     - en at ss: mirror gates slew on 50 uA for 60-180 ns before the tail conducts.
+     - moderate
+     - x8 NMOS pre-mirror (0.4 mA) into the PMOS diode.
+     - startup t90_ns at every corner; the planted fault on the pre-mirror.
+   * - DR-5
+     - Off switches with S/D at vdd: |Vgd| 2.6 V (capbank) and 2.8 V (band switch) at
+       ff_cold.
+     - serious
+     - Off-state S/D at mid-rail through res_high_po.
+     - tune stress_max_v (project row device_stress) at every corner.
+   * - DR-6
+     - On band switch S/D held only through res_high_po x 25 pF: Ron triples for a
+       microsecond after enable or a band change.
+     - moderate
+     - About 1 kOhm pull-down nfet when on; logic waits >= 1 us after a band change,
+       >= 0.2 us after a code change.
+     - bandswitch settle_ns at tt and ss_cold; logic bench with a settling lag: pending
+       (logic not built).
+   * - DR-7
+     - One reading at low band code 0 sends targets between 1.407 and 1.436 GHz to the
+       high band, which cannot reach them.
+     - serious
+     - Read low band code 0 and high band code 15; nearer reading between them; check the
+       neighbour code after the search.
+     - logic bench, one target every 2 MHz across the boundary: pending (logic not built).
+   * - DR-8
+     - ss_hot, high band code 15: Rp 135-166 Ohm, swing near 0.6 V.
+     - serious
+     - Leg B 2.4 mA, gmn + gmp >= 37 mS at ss_hot, Ron budgeted at ss_hot.
+     - tune swing_min_v and out_min_v at every corner.
+   * - DR-9
+     - Follower gates at 1.1 V: output at 0.2-0.38 V, sink out of saturation at the
+       negative peak.
+     - moderate
+     - Gates biased at vdd - 0.35 V from a replica; output near 0.75 V.
+     - tune out_min_v at ss_cold and ff_cold.
+   * - DR-10
+     - With DR-1's dispersion the top margin fell to 2.2% and the trim hit its end stops.
+     - serious
+     - 3.5% end margins, 0.10 pF trim step, nominal code 2 (range -0.2/+0.5 pF).
+     - tune trim_code and coverage rows at every corner; model bench trim code per
+       corner: pending (model not built).
+   * - R2-1
+     - ff_cold, band 0: en 0 -> 1 lifts the tank's common mode about 0.7 V, Cb passes the
+       step to the off switch's S/D, and the swing adds to it: |Vgd| near 2.2 V at every
+       enable, which no bench measured.
+     - serious
+     - bandsw takes en and holds its off-state S/D at vss while en = 0, so the step only
+       lifts them towards mid-rail.
+     - startup stress_max_v (project row device_stress_startup) at every corner.
+   * - R2-2
+     - Band search starts while the oscillator is still starting: the first reading
+       counts short and can send a target to a band that cannot reach it.
+     - serious
+     - Band select takes en and holds its search until en has been high for a settling
+       time measured on transistors (at least 1 us); the logic bench starts before en and
+       models start-up.
+     - pending (logic not built); the rule is in the band-select description of the
+       datasheet.
+   * - R2-3
+     - The nearer-reading rule takes the high band for a target inside the overlap when
+       the low band tunes farther; committed tables can hide a cut overlap.
+     - serious
+     - Threshold between the two readings weighted by each setting's tuning reach, so that
+       it falls mid-overlap; every CI run makes the corner tables from the current model
+       and fails if one is missing.
+     - pending (logic and model not built); the rule is in the band-select description
+       of the datasheet.

@@ -1,0 +1,23 @@
+* Isstune tank inductors: lumped models, outside the drawn core.
+* Hand-written. The kit has no inductor model, so each inductor is an ideal L with
+* a series R and a parallel R, each of Q = 24 at 1.45 GHz (mid band), which gives
+*   1/Q = Rs/(w L) + w L/Rp = 1/12 at 1.45 GHz, and Q = 11.4 at 1.06 and 1.98 GHz.
+* Rs = w L / 24 and Rp = 24 w L with w = 2 pi 1.45 GHz.
+
+* L1: 4.0 nH differential between the tank nodes (both bands).
+* w L = 36.44 Ohm: Rs = 1.518 Ohm, Rp = 874.6 Ohm.
+.subckt ind_l1 a b
+L1 a m 4.0n
+Rs1 m b 1.518
+Rp1 a b 874.6
+.ends ind_l1
+
+* One half of L2 (6.6 nH differential, two equal halves around the band switch).
+* w L = 30.07 Ohm: Rs = 1.253 Ohm, Rp = 721.6 Ohm. The loss belongs to the whole
+* 6.6 nH, while the DC blocks cancel part of its reactance in the high band: the
+* branch Q there is about 7.5 (architecture plan, frequency plan).
+.subckt ind_l2half a b
+L1 a m 3.3n
+Rs1 m b 1.253
+Rp1 a b 721.6
+.ends ind_l2half

@@ -1,0 +1,162 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bandsw: the resonator switch between the inner ends of the two L2 halves, la - Cb - switch - Cb - lb.
+band = 1: switch on, L2 across L1 (high band). band = 0: switch off (low band).
+It sits at L2's virtual ground, so its gate drive holds at any tank swing.} -600 -520 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -600 -380 0 0 {name=p1 lab=la}
+C {devices/iopin.sym} -600 -350 0 0 {name=p2 lab=lb}
+C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=band}
+C {devices/ipin.sym} -600 -290 0 0 {name=p4 lab=en}
+C {devices/iopin.sym} -600 -260 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -600 -230 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=Cb1 model=cap_mim_m3_1 W=111.65 L=111.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -300 0 0 {name=Cb2 model=cap_mim_m3_1 W=111.65 L=111.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -330 0 0 {name=l3 sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 100 -270 0 0 {name=l4 sig_type=std_logic lab=sb}
+T {Cb 25 pF each (111.65 um square): DC blocks, so the switch is biased from here and not
+from the tank; with L2 they resonate at 0.55 GHz, below the band. Top plates (c0) on la/lb,
+bottom plates on the switch nodes, the quiet side in the high band.} 160 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=lm1d sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 180 0 0 0 {name=lm1g sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} 220 30 0 0 {name=lm1s sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 220 0 0 0 {name=lm1b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 340 -30 0 0 {name=lm2d sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 300 0 0 0 {name=lm2g sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} 340 30 0 0 {name=lm2s sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 340 0 0 0 {name=lm2b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=M3 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 460 -30 0 0 {name=lm3d sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 420 0 0 0 {name=lm3g sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} 460 30 0 0 {name=lm3s sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 460 0 0 0 {name=lm3b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=M4 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 580 -30 0 0 {name=lm4d sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 540 0 0 0 {name=lm4g sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} 580 30 0 0 {name=lm4s sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lm4b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M5 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=lm5d sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 660 0 0 0 {name=lm5g sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} 700 30 0 0 {name=lm5s sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 700 0 0 0 {name=lm5b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M6 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=lm6d sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 780 0 0 0 {name=lm6g sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} 820 30 0 0 {name=lm6s sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 820 0 0 0 {name=lm6b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=M7 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 940 -30 0 0 {name=lm7d sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 900 0 0 0 {name=lm7g sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} 940 30 0 0 {name=lm7s sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 940 0 0 0 {name=lm7b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M8 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=lm8d sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=lm8g sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=lm8s sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=lm8b sig_type=std_logic lab=vss}
+T {Switch: 8 x (W 75 / L 0.15, 8 fingers of 9.4 um) = 600 um. Ron about 2.0 Ohm at ss_hot
+(1200 Ohm.um), 1.5 Ohm at tt: a balance between the high band's Q and the off-state C
+(about 0.23 pF) that the off branch adds to the low band only and that cuts the band
+overlap; 800 um met a 1.7 Ohm Ron budget but left 19 MHz of band overlap at tt. Repeated
+instances rather than one: each carries its own well-tie network, as the layout will.} 180 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 220 0 0 {name=l5 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 180 250 0 0 {name=l6 sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} 220 280 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 250 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 250 0 0 {name=MPD2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 340 220 0 0 {name=l9 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 300 250 0 0 {name=l10 sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} 340 280 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 250 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {Pull-downs: 1 um nfets, about 1 kOhm each, on when band = 1 or en = 0. With the switch on
+they hold sa/sb at 0 V with 0.5 kOhm x 50 pF = 25 ns, so the tank's common-mode step at
+enable cannot lift them and starve the switch's Vgs. With en = 0 they also hold the off
+switch's nodes at 0 V, so that step lifts them towards mid-rail, not above it.} 400 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -250 0 0 {name=R1 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -280 0 0 {name=l13 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 700 -220 0 0 {name=l14 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 680 -250 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 -250 0 0 {name=R2 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -280 0 0 {name=l16 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 800 -220 0 0 {name=l17 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 780 -250 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=R3 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -330 0 0 {name=l19 sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} 900 -270 0 0 {name=l20 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=R4 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -230 0 0 {name=l22 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 900 -170 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {Off-state bias: vm is a 20 k / 20 k divider from bandb, so vm = vdd/2 when band = 0 and
+0 V when band = 1 (45 uA in the low band only); sa/sb reach it through 20 kOhm each.
+Mid-rail keeps |Vgd| of the off switch under 1.98 V with a 0.5 V peak a side, and no
+junction forward-biases. 20 kOhm is 100 x the switch node's reactance: little loss;
+the bias settles in about 1 us (20 kOhm total x 50 pF).} 940 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -420 0 0 0 {name=l26 sig_type=std_logic lab=band}
+C {devices/lab_pin.sym} -380 30 0 0 {name=l27 sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} -380 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 70 0 0 {name=l29 sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} -420 100 0 0 {name=l30 sig_type=std_logic lab=band}
+C {devices/lab_pin.sym} -380 130 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -380 100 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -250 0 0 0 {name=MP2 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -230 -30 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -270 0 0 0 {name=l34 sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} -230 30 0 0 {name=l35 sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} -230 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -250 100 0 0 {name=MN2 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -230 70 0 0 {name=l37 sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} -270 100 0 0 {name=l38 sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} -230 130 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -230 100 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {band -> bandb (2/1 um) -> gsw (8/4 um): drives the 800 um switch's 1.4 pF gate in a few ns;
+gsw at vdd when band = 1, 0 V when band = 0.} -600 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 270 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -420 300 0 0 {name=l42 sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} -380 330 0 0 {name=l43 sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} -380 300 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -250 300 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -230 270 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -270 300 0 0 {name=l46 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -230 330 0 0 {name=l47 sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} -230 300 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -400 420 0 0 {name=MN3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 390 0 0 {name=l49 sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} -420 420 0 0 {name=l50 sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} -380 450 0 0 {name=l51 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} -380 420 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 520 0 0 {name=MN4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 490 0 0 {name=l53 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} -420 520 0 0 {name=l54 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -380 550 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -380 520 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {pdg = NAND(bandb, en) = band OR NOT en: the pull-downs' gate.} -600 580 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 -300 0 0 {name=Cbp_a value=170f}
+C {devices/lab_pin.sym} 1400 -330 0 0 {name=l57 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1400 -270 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1500 -300 0 0 {name=Cbp_b value=170f}
+C {devices/lab_pin.sym} 1500 -330 0 0 {name=l59 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1600 -300 0 0 {name=Cw_a value=10f}
+C {devices/lab_pin.sym} 1600 -330 0 0 {name=l61 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1600 -270 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1700 -300 0 0 {name=Cw_b value=10f}
+C {devices/lab_pin.sym} 1700 -330 0 0 {name=l63 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1700 -270 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {Estimates until the block is drawn: Cbp_a/b, each Cb's bottom plate (met3, 112 um square)
+to substrate, 12 aF/um2 area + 40 aF/um edge, 170 fF; Cw_a/b, the switch's source and
+drain buses across 8 devices, 10 fF.} 1400 -420 0 0 0.2 0.2 {}

@@ -1,0 +1,114 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {varactor: inversion-mode PMOS pair. n-well at vdd, so the device never accumulates: C rises
+monotonically with vtune (more inversion). Source and drain at vtune; gates MIM-coupled to the
+tank and biased low through res_high_po, which puts the C-V edge in the window (1.0 to 1.3 V).} -400 -560 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=tp}
+C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=tn}
+C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=vtune}
+C {devices/iopin.sym} -400 -290 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -400 -260 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=72.5 L=72.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -270 0 0 {name=l1 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 0 -330 0 0 {name=l2 sig_type=std_logic lab=gp}
+T {Cc 10.5 pF (72.5 um square): >= 4 x the largest gate-node C (2.6 pF with
+overlaps and wiring at vtune 1.5 V), so the pair keeps most of its range. Bottom
+plate (c1) on the tank side, where its substrate C is a fixed load.} 40 -340 0 0 0.2 0.2 {}
+T {Each side 5 x (W 132 / L 0.5, 12 fingers): 330 um2 of gate, about 0.5 to 2.6 pF
+small-signal, 0.77 pF differential change after Cc: 1.25 x the first plan's 0.60 pF,
+so that adjacent codes and the two bands keep their overlap (transistor tune bench). L 0.5 keeps the overlap share
+(the fixed part of C) low. Five instances, not one: each carries its own well-tie
+network, and the pair keeps Q > 75 at 1.9 GHz in depletion.} 40 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=lM1g sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=lM1s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=lM1d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=lM1b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=M2 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=lM2g sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 120 -130 0 0 {name=lM2s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 120 -70 0 0 {name=lM2d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 120 -100 0 0 {name=lM2b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M3 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=lM3g sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=lM3s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 220 -70 0 0 {name=lM3d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=lM3b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M4 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=lM4g sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 320 -130 0 0 {name=lM4s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 320 -70 0 0 {name=lM4d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 320 -100 0 0 {name=lM4b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M5 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=lM5g sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=lM5s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=lM5d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=lM5b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -100 -60 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -100 -90 0 0 {name=l7 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} -100 -30 0 0 {name=l8 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} -120 -60 0 0 {name=l9 sig_type=std_logic lab=vss}
+T {100 kOhm gate feed: 200 x the reactance of the gate node at 1.9 GHz,
+so it costs the pair little Q; corner 0.2 MHz with Cc.} -380 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=C2 model=cap_mim_m3_1 W=72.5 L=72.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -270 0 0 {name=l10 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 700 -330 0 0 {name=l11 sig_type=std_logic lab=gn}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M6 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=lM6g sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 720 -130 0 0 {name=lM6s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 720 -70 0 0 {name=lM6d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 720 -100 0 0 {name=lM6b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=lM7g sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=lM7s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=lM7d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=lM7b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=M8 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=lM8g sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1520 -130 0 0 {name=lM8s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 1520 -70 0 0 {name=lM8d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 1520 -100 0 0 {name=lM8b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M9 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=lM9g sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1620 -130 0 0 {name=lM9s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 1620 -70 0 0 {name=lM9d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 1620 -100 0 0 {name=lM9b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=M10 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=lM10g sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1720 -130 0 0 {name=lM10s sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 1720 -70 0 0 {name=lM10d sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 1720 -100 0 0 {name=lM10b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 600 -60 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -90 0 0 {name=l16 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l17 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 580 -60 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=R3 W=0.35 L=172.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -330 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l20 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 -200 0 0 {name=R4 W=0.35 L=9.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -230 0 0 {name=l22 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1500 -170 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {Gate bias vb = vdd/18 (0.1 V at 1.8 V): 173 kOhm over 10.2 kOhm,
+9.8 uA. Low enough that the pair is nearly fully inverted by vtune 1.5 V;
+|Vgs| then reaches 1.82 V at vtune 1.5 V with 0.6 V peak a side (ff, -40 C).} 1540 -320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 -300 0 0 {name=Cbp_p value=60f}
+C {devices/lab_pin.sym} 1900 -330 0 0 {name=l25 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 1900 -270 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2000 -300 0 0 {name=Cbp_n value=60f}
+C {devices/lab_pin.sym} 2000 -330 0 0 {name=l27 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 2000 -270 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1900 -150 0 0 {name=Cw_gp value=10f}
+C {devices/lab_pin.sym} 1900 -180 0 0 {name=l29 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1900 -120 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2000 -150 0 0 {name=Cw_gn value=10f}
+C {devices/lab_pin.sym} 2000 -180 0 0 {name=l31 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 2000 -120 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {Estimates until the block is drawn: Cbp_p/n, each Cc's bottom plate (met3) to substrate,
+64.5 um square: 12 aF/um2 area plus 40 aF/um edge, 60 fF. Cw_gp/n, the gate bus
+along 50 fingers, about 100 um of met1, 10 fF.} 1860 -420 0 0 0.2 0.2 {}
