@@ -468,3 +468,17 @@ def settling_time(t, f, t_step: float, tolerance: float, final_window: float) ->
     if j == f.size - 1:
         raise MeasureError("settling: the frequency is still outside the tolerance at the end of the record")
     return float(t[j + 1] - step), final
+
+
+def started(t, v, window: float, floor: float) -> bool:
+    """Whether an oscillation is running at the end of a record: the peak of |v - mean| over
+    the last `window` seconds is at least `floor`. Fails on a window longer than the record or
+    a non-positive floor."""
+    t, v = _waveform(t, v)
+    w, fl = _number("window", window), _number("floor", floor)
+    if not 0.0 < w < float(t[-1] - t[0]):
+        raise MeasureError(f"window: {w:.6g} s must be positive and below the record's length")
+    if fl <= 0.0:
+        raise MeasureError(f"floor: {fl:.6g} must be positive")
+    late = v[t >= t[-1] - w]
+    return bool(np.max(np.abs(late - late.mean())) >= fl)

@@ -340,3 +340,20 @@ def test_settling_time_rejects_bad_input():
                          300e-9, 1e5, 60e-9)                     # still moving at the end
     with pytest.raises(ms.MeasureError):
         ms.cycle_frequencies(t[:10], v[:10])               # too few cycles
+
+
+def test_started_tells_a_running_oscillator_from_a_dead_one():
+    t = np.arange(0.0, 100e-9, 5e-12)
+    running = 0.6 + 0.5 * np.sin(2 * np.pi * 1.2e9 * t)
+    dying = 0.6 + 0.5 * np.exp(-t / 3e-9) * np.sin(2 * np.pi * 1.2e9 * t)
+    assert ms.started(t, running, 20e-9, 0.02)
+    assert not ms.started(t, dying, 20e-9, 0.02)
+    # Just above and just below the floor.
+    assert ms.started(t, 0.6 + 0.021 * np.sin(2 * np.pi * 1.2e9 * t), 20e-9, 0.02)
+    assert not ms.started(t, 0.6 + 0.019 * np.sin(2 * np.pi * 1.2e9 * t), 20e-9, 0.02)
+    with pytest.raises(ms.MeasureError):
+        ms.started(t, running, 200e-9, 0.02)
+    with pytest.raises(ms.MeasureError):
+        ms.started(t, running, 20e-9, 0.0)
+    with pytest.raises(ms.MeasureError):
+        ms.started(t, np.full_like(t, np.nan), 20e-9, 0.02)
