@@ -20,7 +20,7 @@ TRIM_MIM_UM = 10.72
 TRIM_SW_W, TRIM_SW_NF = 66, 6
 # cfix pads the tank to its planned C_min. Retune here: CFIX_DIFF_PF is the
 # differential value; it is built as two equal floating MIMs between tp and tn.
-CFIX_DIFF_PF = 1.32
+CFIX_DIFF_PF = 1.22
 R_BIAS_L = 199.6           # res_high_po 0.35 um wide: about 200 kOhm
 R_MID_L = 39.15            # about 40 kOhm
 VMID_DECAP_UM = 50.0       # 5.1 pF MIM on vmid

@@ -9,7 +9,7 @@ the schematic (transistors, no layout) at the typical corner unless a corner is 
 - **Cause:** the leaf cells added up to about 1.9 pF of the planned 2.71 pF C_min (differential):
   the plan's total includes a fixed part that no block had yet.
 - **Fix:** the capbank's fixed capacitor cfix grew from 0.60 to 1.43 pF differential, later
-  1.32 pF to balance the two end margins (see below).
+  1.32 pF to balance the two end margins, and 1.22 pF with the longer L2 (see below).
 
 ## Stalled transients from a large initial kick
 - **Failed:** a tune point with the tank held 0.7 V apart at the operating point did not finish
@@ -53,3 +53,13 @@ the schematic (transistors, no layout) at the typical corner unless a corner is 
   tail's turn-on.
 - **Fix:** nbias comes from its own NMOS diode fed by a small PMOS leg of the tail mirror; turn-on
   14 ns.
+
+## Band overlap of 18.7 MHz at ff_cold
+- **Failed:** after trim at ff_cold (trim code 5) low band code 0 and high band code 15 overlapped
+  by 18.7 MHz (row: 20 MHz); 34.6 to 93.9 MHz at the other corners (first corner run).
+- **Cause:** at the fast, cold corner the varactor's inversion edge moves and the off band switch
+  and capacitor corner shift the two bands unequally; the 6.6 nH L2 of the plan left too little
+  offset between the bands for that.
+- **Fix:** L2 6.9 nH (two 3.45 nH halves), which lowers the high band about 1.5% against the low
+  band, and cfix 1.22 pF to re-centre the trim. Band overlap 32.7 MHz at ff_cold; coverage after
+  trim 1026 to 2014 MHz across the corners (tune bench at every corner, schematic).
