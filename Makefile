@@ -2,6 +2,7 @@
 #   make netlist   xschem leaf cells -> build/xschem/*.spice
 #   make run       the main job: bench tune at the typical corner
 #   make test      pytest, then signoff run on each configuration in signoff/, then the open list
+#   make plots     datasheet plots from the last signoff run (needs matplotlib; outside CI)
 #   make lock      copy the specification's locked files into the project (outside CI)
 
 SHELL := /bin/bash
@@ -11,7 +12,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlist run test pytest signoff pending lock clean
+.PHONY: all netlist run test pytest signoff pending plots lock clean
 
 all: netlist
 
@@ -44,6 +45,10 @@ pending:
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 test: pytest signoff pending
+
+plots:
+	$(PYTHON) doc/plot_tune.py build/signoff/isstune/spec/tune/tt/tune_points.csv doc/tune_tt.png \
+	  "signoff run signoff/isstune.toml, tt, commit $$(git rev-parse --short HEAD)"
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

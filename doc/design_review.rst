@@ -23,7 +23,8 @@ or run of this project that covers it; "pending" names the open item in signoff/
        branch adds 0.10-0.20 pF to the low band only.
      - serious
      - Frequency plan solved at f with both effects: L2 6.6 nH, C_min 2.71 pF, LSB
-       0.143 pF, varactor swing 0.60 pF, 3.5% end margins.
+       0.143 pF, varactor swing 0.60 pF, 3.5% end margins. On transistors L2 became 6.9 nH
+       and the varactor swing 0.77 pF (design failures: band overlap).
      - tune overlap_mhz at every corner (band overlap included); model bench off-branch
        and dispersion: pending (model not built).
    * - DR-2
@@ -68,7 +69,9 @@ or run of this project that covers it; "pending" names the open item in signoff/
    * - DR-8
      - ss_hot, high band code 15: Rp 135-166 Ohm, swing near 0.6 V.
      - serious
-     - Leg B 2.4 mA, gmn + gmp >= 37 mS at ss_hot, Ron budgeted at ss_hot.
+     - Leg B 2.4 mA, gmn + gmp >= 37 mS at ss_hot, Ron budgeted at ss_hot. On transistors
+       leg B is 1.7 mA (core PMOS gate stress) and the core's gmn + gmp is 32 mS at ss_hot;
+       the swing rows hold at every corner.
      - tune swing_min_v and out_min_v at every corner.
    * - DR-9
      - Follower gates at 1.1 V: output at 0.2-0.38 V, sink out of saturation at the
@@ -89,7 +92,11 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - serious
      - bandsw takes en and holds its off-state S/D at vss while en = 0, so the step only
        lifts them towards mid-rail.
-     - startup stress_max_v (project row device_stress_startup) at every corner.
+     - startup stress_max_v (project row device_stress_startup) at every corner. A start-up
+       run at ff_cold with the stress taken over the band switch's main device alone gave
+       1.29 V through the low-band enable (1.99 V in the high band, where the switch is on
+       and its gate sits at the 1.98 V supply). The row still misses at ff, from driver
+       nodes that ride above the supply: pending.
    * - R2-2
      - Band search starts while the oscillator is still starting: the first reading
        counts short and can send a target to a band that cannot reach it.

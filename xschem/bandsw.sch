@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} -230 70 0 0 {name=l37 sig_type=std_logic lab=gsw}
 C {devices/lab_pin.sym} -270 100 0 0 {name=l38 sig_type=std_logic lab=bandb}
 C {devices/lab_pin.sym} -230 130 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -230 100 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {band -> bandb (2/1 um) -> gsw (8/4 um): drives the 800 um switch's 1.4 pF gate in a few ns;
+T {band -> bandb (2/1 um) -> gsw (8/4 um): drives the 600 um switch's 1.1 pF gate in a few ns;
 gsw at vdd when band = 1, 0 V when band = 0.} -600 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -380 270 0 0 {name=l41 sig_type=std_logic lab=vdd}

@@ -8,7 +8,8 @@ T {core: complementary cross-coupled negative-resistance core of the tank.
 NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates held at 0 V
 through res_high_po, so top (the tail's output) sits one PMOS Vsg above ground
 and the stack fits the 1.62 V supply at ss, -40 C.
-5.0 mA tail (high band): -G about 13 mS differential at ss, 85 C; C about 0.24 pF differential.} -320 -320 0 0 0.3 0.3 {}
+5.0 mA test current (block bench core_op): -G about 13 mS differential at ss, 85 C; C about
+0.24 pF differential. The tail gives 2.6 mA (low band) and 4.3 mA (high band).} -320 -320 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -160 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -300 -130 0 0 {name=p2 lab=tn}
 C {devices/iopin.sym} -300 -100 0 0 {name=p3 lab=top}

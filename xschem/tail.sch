@@ -6,7 +6,7 @@ S {}
 E {}
 T {tail: PMOS tail current source of the core, fed from iref.
 iref (50 uA) into an NMOS diode; an x8 NMOS pre-mirror (0.4 mA) drives the PMOS diode, so the
-PMOS gates slew fast after en. Leg A (2.6 mA) always on; leg B (2.4 mA) when band = 1, by its own
+PMOS gates slew fast after en. Leg A (2.6 mA) always on; leg B (1.7 mA) when band = 1, by its own
 gate switch, so leg A's gate sees no static change. en = 0 grounds the NMOS gates and pulls the
 PMOS gates to vdd. nbias is the gate of a second NMOS diode, fed 0.1 mA by a PMOS leg, for the buffer's sinks.} -400 -480 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}

@@ -97,10 +97,10 @@ C {devices/lab_pin.sym} 1480 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Gate bias vb = vdd/18 (0.1 V at 1.8 V): 173 kOhm over 10.2 kOhm,
 9.8 uA. Low enough that the pair is nearly fully inverted by vtune 1.5 V;
 |Vgs| then reaches 1.82 V at vtune 1.5 V with 0.6 V peak a side (ff, -40 C).} 1540 -320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 -300 0 0 {name=Cbp_p value=60f}
+C {devices/capa.sym} 1900 -300 0 0 {name=Cbp_p value=75f}
 C {devices/lab_pin.sym} 1900 -330 0 0 {name=l25 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 1900 -270 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2000 -300 0 0 {name=Cbp_n value=60f}
+C {devices/capa.sym} 2000 -300 0 0 {name=Cbp_n value=75f}
 C {devices/lab_pin.sym} 2000 -330 0 0 {name=l27 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 2000 -270 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1900 -150 0 0 {name=Cw_gp value=10f}
@@ -110,5 +110,5 @@ C {devices/capa.sym} 2000 -150 0 0 {name=Cw_gn value=10f}
 C {devices/lab_pin.sym} 2000 -180 0 0 {name=l31 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2000 -120 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {Estimates until the block is drawn: Cbp_p/n, each Cc's bottom plate (met3) to substrate,
-64.5 um square: 12 aF/um2 area plus 40 aF/um edge, 60 fF. Cw_gp/n, the gate bus
+72.5 um square: 12 aF/um2 area plus 40 aF/um edge, 75 fF. Cw_gp/n, the gate bus
 along 50 fingers, about 100 um of met1, 10 fF.} 1860 -420 0 0 0.2 0.2 {}

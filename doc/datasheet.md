@@ -38,6 +38,11 @@ outside the drawn core.
 | bandsw | the resonator switch between the L2 halves through two 25 pF MIM DC blocks; 1 kOhm pull-downs on when band = 1 or en = 0; off-state nodes at vdd/2 | 600/0.15 um switch |
 | buffer | two NMOS source followers, gates MIM-coupled and biased from a replica, nfet sinks of 0.8 mA mirrored from nbias | 48/0.15 um followers |
 
+No block has a feedback amplifier and none is self-biased (the tail is fed from iref), so no
+stability or bias start-up row applies; the oscillator's own start-up is the start-up row, and
+the start-up bench prints the frequency each band settles on, which shows that the tank settles
+on its main mode and not on the L1 / L2 + Cb mode near 0.44 GHz.
+
 The assembly spice/isstune.spice joins them with L1 (4.0 nH differential) and L2 (6.9 nH
 differential, two 3.45 nH halves) and adds 30 fF of estimated tank wiring a side.
 
