@@ -80,3 +80,9 @@ on the open list. Its rules, from the plan and its two reviews:
 
 See the README's table of results, which lists each row with its corner, its source (all
 schematic so far) and the run that made it. Open items are in signoff/pending.
+
+![Tune bench points at tt](tune_tt.png)
+
+Frequency against capacitance code at both tuning ends, both bands, after trim (code 3), from
+the tune bench's points at tt (schematic) in the run that the README names; the dotted lines
+are 1.1 and 1.9 GHz.
