@@ -1,7 +1,10 @@
 # Design failures
 
 Each failure met while designing Isstune: what failed, its cause, its fix. Figures are from
-the schematic (transistors, no layout) at the typical corner unless a corner is named.
+the schematic (transistors, no layout) at the typical corner unless a corner is named. They
+come from the working runs of the same benches (the tune bench's point set, the start-up deck,
+the block decks in benches/blocks) made before each fix was committed, not from the final run,
+whose figures the README reports with its commit.
 
 ## First assembly: band edges at 1135 and 2348 MHz
 - **Failed:** the first whole-macro transients (low band code 15 at vtune 1.5 V, high band code 0
