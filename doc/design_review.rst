@@ -92,9 +92,10 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - serious
      - bandsw takes en and holds its off-state S/D at vss while en = 0, so the step only
        lifts them towards mid-rail.
-     - startup stress_max_v (project row device_stress_startup) at every corner. A start-up
-       run at ff_cold with the stress taken over the band switch's main device alone gave
-       1.29 V through the low-band enable (1.99 V in the high band, where the switch is on
+     - startup stress_max_v (project row device_stress_startup) at every corner. A scratch
+       run of the start-up deck at ff_cold (schematic, commit 04e1882, not a committed
+       bench), its stress include cut down to the band switch's main device, gave 1.29 V
+       through the low-band enable (1.99 V in the high band, where the switch is on
        and its gate sits at the 1.98 V supply). The row still misses at ff, from driver
        nodes that ride above the supply: pending.
    * - R2-2
