@@ -1,5 +1,6 @@
 # Isstune: build, main job and tests.
 #   make netlist   xschem leaf cells -> build/xschem/*.spice
+#   make layout    Magic Tcl scripts in layout/ -> build/layout/*.gds
 #   make run       the main job: bench tune at the typical corner
 #   make test      pytest, then signoff run on each configuration in signoff/, then the open list
 #   make plots     datasheet plots from the last signoff run (needs matplotlib; outside CI)
@@ -10,9 +11,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist run test pytest signoff pending plots lock clean
+.PHONY: all netlist layout run test pytest signoff pending plots lock clean
 
 all: netlist
 
@@ -29,13 +32,21 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
+# One Magic process a block, in build/layout; each script writes NAME.gds there.
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout && rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "layout $*: no GDS written, see build/layout/$*.log"; exit 1; }
+
 run: netlist
 	signoff sim signoff/isstune.toml tune --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c || status=1; \
 	done; exit $$status

@@ -15,9 +15,11 @@ is on and at vmid (vdd/2) when it is off.
 # LSB unit: two 0.34 pF MIMs (0.17 pF in series) and a 94 um switch: 0.143 pF step.
 LSB_MIM_UM = 12.8          # side of each LSB MIM, um (2 fF/um2 on (side + 0.15)^2)
 LSB_SW_W, LSB_SW_NF = 94, 8
-# Trim unit: 0.70 of the LSB in MIM area and switch width: a 0.10 pF step.
-TRIM_MIM_UM = 10.72
-TRIM_SW_W, TRIM_SW_NF = 66, 6
+# Trim unit: 0.84 of the LSB in MIM area and switch width: a 0.12 pF step.
+TRIM_MIM_UM = 11.71
+TRIM_SW_W, TRIM_SW_NF = 80, 8
+# Drain and source straps of a drawn switch couple across it, about 0.05 fF per um of strap.
+STRAP_FF_PER_UM = 0.05
 # cfix pads the tank to its planned C_min. Retune here: CFIX_DIFF_PF is the
 # differential value; it is built as two equal floating MIMs between tp and tn.
 CFIX_DIFF_PF = 1.22
@@ -150,8 +152,8 @@ for bi, (pin, n, kind) in enumerate(BITS):
     # driver: pin -> inverter -> bkb -> inverter -> gk (switch gates)
     pfet(f'MP1{pin}', -500, y - 60, 'vdd', pin, bkb, 2)
     nfet(f'MN1{pin}', -500, y + 60, bkb, pin, 'vss', 1)
-    pfet(f'MP2{pin}', -350, y - 60, 'vdd', bkb, gk, 4)
-    nfet(f'MN2{pin}', -350, y + 60, gk, bkb, 'vss', 2)
+    pfet(f'MP2{pin}', -350, y - 60, 'vdd', bkb, gk, 4 * max(1, n // 2), max(1, n // 2))
+    nfet(f'MN2{pin}', -350, y + 60, gk, bkb, 'vss', 2 * max(1, n // 2), max(1, n // 2))
     # bias line: 0 V through MNP when on, vmid through MNM when off
     nfet(f'MNP{pin}', -200, y + 60, vbk, gk, 'vss', 1)
     nfet(f'MNM{pin}', -200, y - 60, 'vmid', bkb, vbk, 1)
@@ -160,7 +162,7 @@ for bi, (pin, n, kind) in enumerate(BITS):
     else:
         side, sw_w, sw_nf = TRIM_MIM_UM, TRIM_SW_W, TRIM_SW_NF
     for u in range(n):
-        x = 100 + 500 * u
+        x = 100 + 600 * u
         a, b = f'{pin}u{u}a', f'{pin}u{u}b'
         mim(f'C{pin}u{u}p', x, y, a, 'tp', side)
         mim(f'C{pin}u{u}n', x + 60, y, b, 'tn', side)
@@ -169,6 +171,7 @@ for bi, (pin, n, kind) in enumerate(BITS):
         res(f'R{pin}u{u}b', x + 320, y, b, vbk, R_BIAS_L)
         capa(f'Cw{pin}u{u}a', x + 380, y, a, 'vss', '1f')
         capa(f'Cw{pin}u{u}b', x + 440, y, b, 'vss', '1f')
+        capa(f'Cs{pin}u{u}', x + 500, y, a, b, f'{STRAP_FF_PER_UM * sw_w:.2f}f')
     if bi == 0:
         text(100, y - 200,
              f'LSB unit: two {mim_pf(LSB_MIM_UM):.3f} pF MIMs ({LSB_MIM_UM} um) in series, 0.168 pF on;\n'
@@ -177,14 +180,16 @@ for bi, (pin, n, kind) in enumerate(BITS):
              'switch nodes, bottom plates on tp/tn where their substrate C is a fixed load.')
     if kind == 'trim' and pin == 't2':
         text(100, y - 200,
-             f'Trim unit: 0.70 of the LSB unit, two {mim_pf(TRIM_MIM_UM):.3f} pF MIMs ({TRIM_MIM_UM} um), switch\n'
-             f'W {TRIM_SW_W}, {TRIM_SW_NF} fingers: a 0.10 pF step at the same Q and off/on ratio.')
+             f'Trim unit: 0.84 of the LSB unit, two {mim_pf(TRIM_MIM_UM):.3f} pF MIMs ({TRIM_MIM_UM} um), switch\n'
+             f'W {TRIM_SW_W}, {TRIM_SW_NF} fingers: a 0.12 pF step at the same Q and off/on ratio, so that the\n'
+             'trim corners from slow to fast span five codes and every corner keeps one in reserve.')
 
 text(-600, y0 + 300 * len(BITS) - 100,
-     'Drivers: b/t pins arrive as 0/vdd through 1 kOhm; inverter 2/1 um then 4/2 um drives the switch\n'
-     'gates (1.3 pF at the MSB) in about 2 ns. Bias: every switch node sees 200 kOhm (res_high_po)\n'
-     'to its bit line vb_<bit>, which MNP holds at 0 V when on and MNM at vmid when off. 200 kOhm\n'
-     'keeps the off-state loss under 2% of the tank Rp; node time constant about 70 ns.')
+     'Drivers: b/t pins arrive as 0/vdd through 1 kOhm; inverter 2/1 um, then 2/1 um a unit (4/2 um at\n'
+     'least) drives the switch gates. At enable the tank common-mode step couples through the on switches\n'
+     'into their gate line; a 4 um PMOS let the MSB line rise 0.13 V above a 1.98 V supply.\n'
+     'Bias: every switch node sees 200 kOhm (res_high_po) to its bit line vb_<bit>, which MNP holds\n'
+     'at 0 V when on and MNM at vmid when off. 200 kOhm keeps the off-state loss under 2% of the tank Rp; node time constant about 70 ns.')
 
 # ---- estimated parasitics -------------------------------------------------------
 n_lsb = sum(n for _, n, k in BITS if k == 'lsb')
@@ -200,6 +205,6 @@ text(1000, -720,
      f'Estimates until the block is drawn: Cbp_p/n, the bottom plates (met3 to substrate,\n'
      f'12 aF/um2 + 40 aF/um edge) of {n_lsb} LSB, {n_trim} trim and one cfix MIM a side, {cbp} fF;\n'
      'Cw_p/n, the tank bus along the array, 300 um of met4, 30 fF; Cw..a/b, each switch\n'
-     'node stub, 1 fF.')
+     'node stub, 1 fF; Cs.., the drain and source straps of each switch coupled across it, 0.05 fF/um.')
 
 print('\n'.join(out))
