@@ -159,4 +159,8 @@ C {devices/lab_pin.sym} 1700 -330 0 0 {name=l63 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1700 -270 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {Estimates until the block is drawn: Cbp_a/b, each Cb's bottom plate (met3, 112 um square)
 to substrate, 12 aF/um2 area + 40 aF/um edge, 170 fF; Cw_a/b, the switch's source and
-drain buses across 8 devices, 10 fF.} 1400 -420 0 0 0.2 0.2 {}
+drain buses across 8 devices, 10 fF; Cs_ab, the drain and source straps' coupling across
+the switch, about 0.05 fF per um of strap over its 600 um width, 30 fF.} 1400 -420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 -300 0 0 {name=Cs_ab value=30f}
+C {devices/lab_pin.sym} 1800 -330 0 0 {name=l65 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1800 -270 0 0 {name=l66 sig_type=std_logic lab=sb}
