@@ -56,12 +56,5 @@ C {sky130_fd_pr/res_high_po.sym} 600 150 0 0 {name=RB2 W=0.35 L=25 model=res_hig
 C {devices/lab_pin.sym} 600 120 0 0 {name=l24 lab=gp2}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l26 lab=vss}
-C {devices/capa.sym} -200 150 0 0 {name=Cbp1 value=30f}
-T {Estimate until drawn: CC1 bottom plate
-(met3, 28 x 28 um) to substrate.} -360 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -200 120 0 0 {name=l27 lab=gp1}
-C {devices/lab_pin.sym} -200 180 0 0 {name=l28 lab=vss}
-C {devices/capa.sym} 700 150 0 0 {name=Cbp2 value=30f}
-T {Estimate until drawn: CC2 bottom plate to substrate.} 660 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 700 120 0 0 {name=l29 lab=gp2}
-C {devices/lab_pin.sym} 700 180 0 0 {name=l30 lab=vss}
+T {Bottom plates (met3, 28 x 28 um) to substrate
+come from the drawn layout's extraction.} -360 250 0 0 0.2 0.2 {}
