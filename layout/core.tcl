@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # core.tcl   cross-coupled core layout, Magic batch script
 # ------------------------------------------------------------------------------
-# Units are um. The tank axis is x = 0: tp is drawn on the left, tn on the right.
+# Units are um. The tank axis is x = 0, with tp on the left and tn on the right.
 
 box 0 0 0 0
 load core
@@ -19,7 +19,8 @@ proc via {kind x1 y1 x2 y2} {
     sky130::${kind}_draw
 }
 
-# place a generated device or another instance of it, centred on (cx, cy)
+# kit device centred on (cx, cy)
+# A device with the same parameters as an earlier one reuses its generated cell.
 proc device {generator params name cx cy {flip 0}} {
     global celldefs
     box 0 0 0 0
@@ -41,7 +42,7 @@ proc device {generator params name cx cy {flip 0}} {
     select clear
 }
 
-# tap ring of width 0.6 around the inner rectangle, contacts on its centre line
+# tap ring around an inner rectangle
 proc tap_ring {diffusion contact x1 y1 x2 y2} {
     set a1 [expr {$x1 - 0.6}]
     set b1 [expr {$y1 - 0.6}]
@@ -61,10 +62,12 @@ proc tap_ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
-# half width of a unit with its gate ring: fingers at 0.48 um pitch
+# unit half width, gate ring included
 proc unit_half {nf} { expr {$nf * 0.24 + 0.615} }
 
-# met1 gate ring joining the alternate top and bottom gate contacts
+# met1 gate ring
+# The generator contacts alternate gates at the top and at the bottom; the ring
+# joins both rows so that one via reaches every finger.
 proc gate_ring {cx cy nf} {
     set h [unit_half $nf]
     set x1 [expr {$cx - $h}]
@@ -75,7 +78,7 @@ proc gate_ring {cx cy nf} {
     rect m1 [expr {$x2 - 0.3}] [expr {$cy - 3.06}] $x2 [expr {$cy + 3.06}]
 }
 
-# via1 on every source strip (even) or drain strip (odd) between y1 and y2
+# via1 on sources (even) or drains (odd)
 # The 0.23 um strip is widened under the via so that met1 covers its ends.
 proc strip_vias {cx nf parity y1 y2} {
     for {set k $parity} {$k <= $nf} {incr k 2} {
@@ -85,7 +88,7 @@ proc strip_vias {cx nf parity y1 y2} {
     }
 }
 
-# one multi-finger unit: gate ring, sources to the middle band, drains up or down
+# multi-finger unit
 proc unit {generator name cx cy nf drain_side} {
     global unit_params
     device $generator [dict replace $unit_params nf $nf] $name $cx $cy
@@ -98,7 +101,7 @@ proc unit {generator name cx cy nf drain_side} {
     }
 }
 
-# end dummy: gate, source and drain shorted in met1 to the middle band
+# end dummy, every terminal on the middle band
 proc dummy {generator name cx cy} {
     global unit_params
     device $generator [dict replace $unit_params nf 2] $name $cx $cy
@@ -107,9 +110,24 @@ proc dummy {generator name cx cy} {
     rect via1 [expr {$cx - 0.4}] [expr {$cy - 0.45}] [expr {$cx + 0.4}] [expr {$cy + 0.45}]
 }
 
+# unit centres, ABBA with end dummies
+proc row_centres {nf} {
+    set b [expr {[unit_half $nf] + 0.15}]
+    set a [expr {$b + 2 * [unit_half $nf] + 0.3}]
+    set d [expr {$a + [unit_half $nf] + 0.3 + [unit_half 2]}]
+    list $a $b $d
+}
+
+# port label on metal
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
 # ==== Placement ===============================================================
 
-set finger_width  5.0
+set finger_width  5.0    ;# W/nf of every pair device
 set nmos_nf       12     ;# 4 units of 60 um make MN1 and MN2, W 120 each
 set pmos_nf       8      ;# 4 units of 40 um make MP1 and MP2, W 80 each
 set nmos_y        0.0
@@ -118,15 +136,7 @@ set mim_bottom    17.5
 set mim_side      28.0   ;# 1.59 pF each, the kit's largest single MIM is 30 um
 set resistor_x    35.5
 
-set unit_params [dict create w $finger_width l 0.15 nf 1 guard 0 botc 0]
-
-# unit centres: B B in the middle, A outside them, dummies at the ends (ABBA)
-proc row_centres {nf} {
-    set b [expr {[unit_half $nf] + 0.15}]
-    set a [expr {$b + 2 * [unit_half $nf] + 0.3}]
-    set d [expr {$a + [unit_half $nf] + 0.3 + [unit_half 2]}]
-    list $a $b $d
-}
+set unit_params [dict create w $finger_width l 0.15 nf 1 guard 0]
 
 # ==== NMOS pair ===============================================================
 # A units are MN1 (drain tp, gate tn), B units MN2 (drain tn, gate tp).
@@ -223,7 +233,7 @@ rect m3 [expr {-$gp_end}] $gp2_y [expr {$b_x + 1.45}] [expr {$gp2_y + 0.5}]
 # bottom plate (met3) faces outward to its resistor and gate bus.
 
 set mim_params [dict create w $mim_side l $mim_side]
-set mim_half   14.93
+set mim_half   14.93   ;# bottom plate, generated
 set mim_x      [expr {3.5 + $mim_half}]
 set mim_y      [expr {$mim_bottom + 14.2}]
 device cap_mim_m3_1 $mim_params CC2 [expr {-$mim_x}] $mim_y 1
@@ -234,9 +244,9 @@ via via2 [expr {$gp_end - 0.9}] [expr {$gp1_y + 0.05}] [expr {$gp_end - 0.1}] [e
 rect m3 [expr {$gp_end - 1.0}] $gp1_y $gp_end [expr {$mim_bottom + 0.5}]
 rect m3 [expr {-$gp_end}] $gp2_y [expr {-$gp_end + 1.0}] [expr {$mim_bottom + 0.5}]
 
-# 25 kOhm in one straight 25 um strip
+# bias resistors, straight 25 um strips
 set res_params [dict create l 25 guard 0]
-set res_top    [expr {$mim_y + 14.55}]
+set res_top    [expr {$mim_y + 14.55}]   ;# ends of the contact heads
 set res_bottom [expr {$mim_y - 14.55}]
 device res_high_po_0p35 $res_params RB2 [expr {-$resistor_x}] $mim_y
 device res_high_po_0p35 $res_params RB1 $resistor_x $mim_y
@@ -291,12 +301,6 @@ foreach side {-1 1} bands [list $tp_bands $tn_bands] {
 }
 
 # ==== Ports ===================================================================
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
 
 port_label tp  m5 [expr {-$strap_out}] [expr {$top_edge - 1.6}] [expr {-$strap_in}] $top_edge 1
 port_label tn  m5 $strap_in [expr {$top_edge - 1.6}] $strap_out $top_edge 2

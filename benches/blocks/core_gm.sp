@@ -29,7 +29,7 @@ echo "top_v = $&top_v"
 echo "tank_v = $&tank_v"
 
 * NMOS gm
-* tn moves alone, its gate; the PMOS gates are held by their resistors at 100 Hz.
+* Only tn moves; at 100 Hz the PMOS gates stay on vss through their resistors.
 alter @vtn[acmag] = 1
 ac lin 1 100 100
 let gmn = real(-i(vtp))*1e3
@@ -37,7 +37,8 @@ set gmn_ms = $&gmn
 destroy all
 
 * PMOS gm
-* vss moves the PMOS gates through their resistors; only the PMOS sources meet top.
+* vss carries the PMOS gates with it through their resistors; only the PMOS
+* sources reach top.
 alter @vtn[acmag] = 0
 alter @vsub[acmag] = 1
 ac lin 1 100 100
