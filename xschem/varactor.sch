@@ -12,12 +12,37 @@ C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=vtune}
 C {devices/iopin.sym} -400 -290 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -260 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=72.5 L=72.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=l1 sig_type=std_logic lab=tp}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=l2 sig_type=std_logic lab=gp}
-T {Cc 10.5 pF (72.5 um square): >= 4 x the largest gate-node C (2.6 pF with
-overlaps and wiring at vtune 1.5 V), so the pair keeps most of its range. Bottom
-plate (c1) on the tank side, where its substrate C is a fixed load.} 40 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1_1 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -330 0 0 {name=lC1_1t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 0 -270 0 0 {name=lC1_1b sig_type=std_logic lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -300 0 0 {name=C1_2 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -330 0 0 {name=lC1_2t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 80 -270 0 0 {name=lC1_2b sig_type=std_logic lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -300 0 0 {name=C1_3 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -330 0 0 {name=lC1_3t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 160 -270 0 0 {name=lC1_3b sig_type=std_logic lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C1_4 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 -330 0 0 {name=lC1_4t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 240 -270 0 0 {name=lC1_4b sig_type=std_logic lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -300 0 0 {name=C1_5 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=lC1_5t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=lC1_5b sig_type=std_logic lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=C1_6 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -330 0 0 {name=lC1_6t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 400 -270 0 0 {name=lC1_6b sig_type=std_logic lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -300 0 0 {name=C1_7 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -330 0 0 {name=lC1_7t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 480 -270 0 0 {name=lC1_7b sig_type=std_logic lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -300 0 0 {name=C1_8 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -330 0 0 {name=lC1_8t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 560 -270 0 0 {name=lC1_8b sig_type=std_logic lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -300 0 0 {name=C1_9 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -330 0 0 {name=lC1_9t sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 640 -270 0 0 {name=lC1_9b sig_type=std_logic lab=tp}
+T {Cc 10.5 pF, nine 24.07 um MIMs a side (one 72.5 um square, within 0.1%; the kit's
+MIM stops at 30 um): >= 4 x the largest gate-node C (2.6 pF with overlaps and wiring
+at vtune 1.5 V), so the pair keeps most of its range. Bottom plate (c1) on the tank
+side, where its substrate C is a fixed load.} 40 -340 0 0 0.2 0.2 {}
 T {Each side 5 x (W 132 / L 0.5, 12 fingers): 330 um2 of gate, about 0.5 to 2.6 pF
 small-signal, 0.77 pF differential change after Cc: 1.25 x the first plan's 0.60 pF,
 so that adjacent codes and the two bands keep their overlap (transistor tune bench). L 0.5 keeps the overlap share
@@ -54,9 +79,33 @@ C {devices/lab_pin.sym} -100 -30 0 0 {name=l8 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} -120 -60 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {100 kOhm gate feed: 200 x the reactance of the gate node at 1.9 GHz,
 so it costs the pair little Q; corner 0.2 MHz with Cc.} -380 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=C2 model=cap_mim_m3_1 W=72.5 L=72.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -270 0 0 {name=l10 sig_type=std_logic lab=tn}
-C {devices/lab_pin.sym} 700 -330 0 0 {name=l11 sig_type=std_logic lab=gn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=C2_1 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -330 0 0 {name=lC2_1t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 700 -270 0 0 {name=lC2_1b sig_type=std_logic lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -300 0 0 {name=C2_2 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -330 0 0 {name=lC2_2t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 780 -270 0 0 {name=lC2_2b sig_type=std_logic lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -300 0 0 {name=C2_3 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -330 0 0 {name=lC2_3t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 860 -270 0 0 {name=lC2_3b sig_type=std_logic lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -300 0 0 {name=C2_4 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 -330 0 0 {name=lC2_4t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 940 -270 0 0 {name=lC2_4b sig_type=std_logic lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -300 0 0 {name=C2_5 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -330 0 0 {name=lC2_5t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=lC2_5b sig_type=std_logic lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=C2_6 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -330 0 0 {name=lC2_6t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1100 -270 0 0 {name=lC2_6b sig_type=std_logic lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -300 0 0 {name=C2_7 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -330 0 0 {name=lC2_7t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1180 -270 0 0 {name=lC2_7b sig_type=std_logic lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=C2_8 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -330 0 0 {name=lC2_8t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1260 -270 0 0 {name=lC2_8b sig_type=std_logic lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -300 0 0 {name=C2_9 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 -330 0 0 {name=lC2_9t sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1340 -270 0 0 {name=lC2_9b sig_type=std_logic lab=tn}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M6 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=lM6g sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 720 -130 0 0 {name=lM6s sig_type=std_logic lab=vtune}
@@ -97,18 +146,5 @@ C {devices/lab_pin.sym} 1480 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Gate bias vb = vdd/18 (0.1 V at 1.8 V): 173 kOhm over 10.2 kOhm,
 9.8 uA. Low enough that the pair is nearly fully inverted by vtune 1.5 V;
 |Vgs| then reaches 1.82 V at vtune 1.5 V with 0.6 V peak a side (ff, -40 C).} 1540 -320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 -300 0 0 {name=Cbp_p value=75f}
-C {devices/lab_pin.sym} 1900 -330 0 0 {name=l25 sig_type=std_logic lab=tp}
-C {devices/lab_pin.sym} 1900 -270 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2000 -300 0 0 {name=Cbp_n value=75f}
-C {devices/lab_pin.sym} 2000 -330 0 0 {name=l27 sig_type=std_logic lab=tn}
-C {devices/lab_pin.sym} 2000 -270 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1900 -150 0 0 {name=Cw_gp value=10f}
-C {devices/lab_pin.sym} 1900 -180 0 0 {name=l29 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1900 -120 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2000 -150 0 0 {name=Cw_gn value=10f}
-C {devices/lab_pin.sym} 2000 -180 0 0 {name=l31 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 2000 -120 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {Estimates until the block is drawn: Cbp_p/n, each Cc's bottom plate (met3) to substrate,
-72.5 um square: 12 aF/um2 area plus 40 aF/um edge, 75 fF. Cw_gp/n, the gate bus
-along 50 fingers, about 100 um of met1, 10 fF.} 1860 -420 0 0 0.2 0.2 {}
+T {Wire loads come from the drawn layout's extraction: each coupling array's bottom plate
+(met3) to substrate, the gate buses and the tank bus.} 1860 -420 0 0 0.2 0.2 {}
