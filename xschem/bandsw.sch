@@ -13,13 +13,103 @@ C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=band}
 C {devices/ipin.sym} -600 -290 0 0 {name=p4 lab=en}
 C {devices/iopin.sym} -600 -260 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -600 -230 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=Cb1 model=cap_mim_m3_1 W=111.65 L=111.65 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=la}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=sa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -300 0 0 {name=Cb2 model=cap_mim_m3_1 W=111.65 L=111.65 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 -330 0 0 {name=l3 sig_type=std_logic lab=lb}
-C {devices/lab_pin.sym} 100 -270 0 0 {name=l4 sig_type=std_logic lab=sb}
-T {Cb 25 pF each (111.65 um square): DC blocks, so the switch is biased from here and not
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 -700 0 0 {name=Cb1_1 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1300 -730 0 0 {name=lCb1_1t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -1300 -670 0 0 {name=lCb1_1b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1240 -700 0 0 {name=Cb1_2 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1240 -730 0 0 {name=lCb1_2t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -1240 -670 0 0 {name=lCb1_2b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1180 -700 0 0 {name=Cb1_3 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 -730 0 0 {name=lCb1_3t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -1180 -670 0 0 {name=lCb1_3b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1120 -700 0 0 {name=Cb1_4 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1120 -730 0 0 {name=lCb1_4t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -1120 -670 0 0 {name=lCb1_4b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1060 -700 0 0 {name=Cb1_5 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1060 -730 0 0 {name=lCb1_5t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -1060 -670 0 0 {name=lCb1_5b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 -700 0 0 {name=Cb1_6 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1000 -730 0 0 {name=lCb1_6t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -1000 -670 0 0 {name=lCb1_6b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -700 0 0 {name=Cb1_7 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -940 -730 0 0 {name=lCb1_7t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -940 -670 0 0 {name=lCb1_7b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -880 -700 0 0 {name=Cb1_8 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -880 -730 0 0 {name=lCb1_8t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -880 -670 0 0 {name=lCb1_8b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -700 0 0 {name=Cb1_9 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -820 -730 0 0 {name=lCb1_9t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -820 -670 0 0 {name=lCb1_9b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -760 -700 0 0 {name=Cb1_10 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -760 -730 0 0 {name=lCb1_10t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -760 -670 0 0 {name=lCb1_10b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -700 0 0 {name=Cb1_11 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -700 -730 0 0 {name=lCb1_11t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -700 -670 0 0 {name=lCb1_11b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -640 -700 0 0 {name=Cb1_12 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -640 -730 0 0 {name=lCb1_12t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -640 -670 0 0 {name=lCb1_12b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -580 -700 0 0 {name=Cb1_13 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -580 -730 0 0 {name=lCb1_13t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -580 -670 0 0 {name=lCb1_13b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -700 0 0 {name=Cb1_14 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -520 -730 0 0 {name=lCb1_14t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -520 -670 0 0 {name=lCb1_14b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -460 -700 0 0 {name=Cb1_15 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -460 -730 0 0 {name=lCb1_15t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -460 -670 0 0 {name=lCb1_15b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -700 0 0 {name=Cb1_16 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 -730 0 0 {name=lCb1_16t sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} -400 -670 0 0 {name=lCb1_16b sig_type=std_logic lab=sa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -700 0 0 {name=Cb2_1 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 -730 0 0 {name=lCb2_1t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} -300 -670 0 0 {name=lCb2_1b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -700 0 0 {name=Cb2_2 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -240 -730 0 0 {name=lCb2_2t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} -240 -670 0 0 {name=lCb2_2b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -180 -700 0 0 {name=Cb2_3 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -730 0 0 {name=lCb2_3t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} -180 -670 0 0 {name=lCb2_3b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -700 0 0 {name=Cb2_4 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -120 -730 0 0 {name=lCb2_4t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} -120 -670 0 0 {name=lCb2_4b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -700 0 0 {name=Cb2_5 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -60 -730 0 0 {name=lCb2_5t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} -60 -670 0 0 {name=lCb2_5b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -700 0 0 {name=Cb2_6 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -730 0 0 {name=lCb2_6t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 0 -670 0 0 {name=lCb2_6b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -700 0 0 {name=Cb2_7 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 60 -730 0 0 {name=lCb2_7t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 60 -670 0 0 {name=lCb2_7b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -700 0 0 {name=Cb2_8 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -730 0 0 {name=lCb2_8t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 120 -670 0 0 {name=lCb2_8b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -700 0 0 {name=Cb2_9 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -730 0 0 {name=lCb2_9t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 180 -670 0 0 {name=lCb2_9b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -700 0 0 {name=Cb2_10 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 -730 0 0 {name=lCb2_10t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 240 -670 0 0 {name=lCb2_10b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -700 0 0 {name=Cb2_11 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -730 0 0 {name=lCb2_11t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 300 -670 0 0 {name=lCb2_11b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -700 0 0 {name=Cb2_12 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 -730 0 0 {name=lCb2_12t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 360 -670 0 0 {name=lCb2_12b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -700 0 0 {name=Cb2_13 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -730 0 0 {name=lCb2_13t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 420 -670 0 0 {name=lCb2_13b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -700 0 0 {name=Cb2_14 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -730 0 0 {name=lCb2_14t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 480 -670 0 0 {name=lCb2_14b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -700 0 0 {name=Cb2_15 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -730 0 0 {name=lCb2_15t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 540 -670 0 0 {name=lCb2_15b sig_type=std_logic lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -700 0 0 {name=Cb2_16 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -730 0 0 {name=lCb2_16t sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 600 -670 0 0 {name=lCb2_16b sig_type=std_logic lab=sb}
+T {Cb 25 pF each, sixteen 27.8 um MIMs (one 111.65 um square; the kit's MIM stops at 30 um): DC blocks, so the switch is biased from here and not
 from the tank; with L2 they resonate at 0.55 GHz, below the band. Top plates (c0) on la/lb,
 bottom plates on the switch nodes, the quiet side in the high band.} 160 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=75 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
