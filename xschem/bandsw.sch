@@ -157,20 +157,21 @@ T {Switch: 8 x (W 75 / L 0.15, 8 fingers of 9.4 um) = 600 um. Ron about 2.0 Ohm 
 (about 0.23 pF) that the off branch adds to the low band only and that cuts the band
 overlap; 800 um met a 1.7 Ohm Ron budget but left 19 MHz of band overlap at tt. Repeated
 instances rather than one: each carries its own well-tie network, as the layout will.} 180 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MPD1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 220 0 0 {name=l5 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l6 sig_type=std_logic lab=pdg}
-C {devices/lab_pin.sym} 220 280 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 280 0 0 {name=l7 sig_type=std_logic lab=vlow}
 C {devices/lab_pin.sym} 220 250 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 320 250 0 0 {name=MPD2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 320 250 0 0 {name=MPD2 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l9 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 300 250 0 0 {name=l10 sig_type=std_logic lab=pdg}
-C {devices/lab_pin.sym} 340 280 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 280 0 0 {name=l11 sig_type=std_logic lab=vlow}
 C {devices/lab_pin.sym} 340 250 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {Pull-downs: 1 um nfets, about 1 kOhm each, on when band = 1 or en = 0. With the switch on
-they hold sa/sb at 0 V with 0.5 kOhm x 50 pF = 25 ns, so the tank's common-mode step at
-enable cannot lift them and starve the switch's Vgs. With en = 0 they also hold the off
-switch's nodes at 0 V, so that step lifts them towards mid-rail, not above it.} 400 220 0 0 0.2 0.2 {}
+T {Pull-downs: 20 um nfets (4 fingers), about 40 Ohm each, on when band = 1 or en = 0. Their
+low resistance damps the series resonance of each L2 half with sa/sb's 0.5 pF to ground,
+which sits near twice the high band's frequency. With the switch on they hold sa/sb at vlow in 1 ns,
+so the tank's common-mode step at enable cannot lift them and starve the switch's Vgs. With en = 0 they also hold the off
+switch's nodes at vlow, so that step lifts them towards mid-rail, not above it.} 400 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -250 0 0 {name=R1 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -280 0 0 {name=l13 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 700 -220 0 0 {name=l14 sig_type=std_logic lab=vm}
@@ -205,10 +206,10 @@ C {devices/lab_pin.sym} -380 100 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -250 0 0 0 {name=MP2 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -230 -30 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -270 0 0 0 {name=l34 sig_type=std_logic lab=bandb}
-C {devices/lab_pin.sym} -230 30 0 0 {name=l35 sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} -230 30 0 0 {name=l35 sig_type=std_logic lab=gsw_d}
 C {devices/lab_pin.sym} -230 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -250 100 0 0 {name=MN2 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -230 70 0 0 {name=l37 sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} -230 70 0 0 {name=l37 sig_type=std_logic lab=gsw_d}
 C {devices/lab_pin.sym} -270 100 0 0 {name=l38 sig_type=std_logic lab=bandb}
 C {devices/lab_pin.sym} -230 130 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -230 100 0 0 {name=l40 sig_type=std_logic lab=vss}
@@ -217,15 +218,15 @@ gsw at vdd when band = 1, 0 V when band = 0.} -600 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -380 270 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -420 300 0 0 {name=l42 sig_type=std_logic lab=bandb}
-C {devices/lab_pin.sym} -380 330 0 0 {name=l43 sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} -380 330 0 0 {name=l43 sig_type=std_logic lab=pdg_d}
 C {devices/lab_pin.sym} -380 300 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -250 300 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -230 270 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -270 300 0 0 {name=l46 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -230 330 0 0 {name=l47 sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} -230 330 0 0 {name=l47 sig_type=std_logic lab=pdg_d}
 C {devices/lab_pin.sym} -230 300 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 420 0 0 {name=MN3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -380 390 0 0 {name=l49 sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} -380 390 0 0 {name=l49 sig_type=std_logic lab=pdg_d}
 C {devices/lab_pin.sym} -420 420 0 0 {name=l50 sig_type=std_logic lab=bandb}
 C {devices/lab_pin.sym} -380 450 0 0 {name=l51 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} -380 420 0 0 {name=l52 sig_type=std_logic lab=vss}
@@ -254,3 +255,35 @@ the switch, about 0.05 fF per um of strap over its 600 um width, 30 fF.} 1400 -4
 C {devices/capa.sym} 1800 -300 0 0 {name=Cs_ab value=30f}
 C {devices/lab_pin.sym} 1800 -330 0 0 {name=l65 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1800 -270 0 0 {name=l66 sig_type=std_logic lab=sb}
+C {sky130_fd_pr/res_high_po.sym} -900 700 0 0 {name=RL1 W=0.35 L=55.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 670 0 0 {name=l70a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -900 730 0 0 {name=l70b sig_type=std_logic lab=vlow}
+C {devices/lab_pin.sym} -920 700 0 0 {name=l70c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -800 700 0 0 {name=RL2 W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -800 670 0 0 {name=l71a sig_type=std_logic lab=vlow}
+C {devices/lab_pin.sym} -800 730 0 0 {name=l71b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -820 700 0 0 {name=l71c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 700 0 0 {name=CL model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -700 670 0 0 {name=l72a sig_type=std_logic lab=vlow}
+C {devices/lab_pin.sym} -700 730 0 0 {name=l72b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -600 700 0 0 {name=RG W=0.35 L=9.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -600 670 0 0 {name=l73a sig_type=std_logic lab=gsw_d}
+C {devices/lab_pin.sym} -600 730 0 0 {name=l73b sig_type=std_logic lab=gsw}
+C {devices/lab_pin.sym} -620 700 0 0 {name=l73c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 700 0 0 {name=CG model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -500 670 0 0 {name=l74a sig_type=std_logic lab=gsw_d}
+C {devices/lab_pin.sym} -500 730 0 0 {name=l74b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -400 700 0 0 {name=RP W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 670 0 0 {name=l75a sig_type=std_logic lab=pdg_d}
+C {devices/lab_pin.sym} -400 730 0 0 {name=l75b sig_type=std_logic lab=pdg}
+C {devices/lab_pin.sym} -420 700 0 0 {name=l75c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 700 0 0 {name=CP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 670 0 0 {name=l76a sig_type=std_logic lab=pdg_d}
+C {devices/lab_pin.sym} -300 730 0 0 {name=l76b sig_type=std_logic lab=vss}
+T {On-state level: the pull-downs return to vlow, 5% of vdd (0.1 V at 1.98 V), not to vss.
+In the high band sa/sb carry the tank's second-harmonic common mode, which the
+pull-downs damp; sitting 0.1 V up keeps the ripple's troughs above ground, so no
+pull-down |Vgd| or switch |Vgs| passes vdd. RL1/RL2 55.3/2 um, CL 1.6 pF holds it.
+Gate isolation: RG 10 k / CG 0.5 pF and RP 20 k / CP 0.3 pF keep the drivers' outputs
+off the ripple that the switch and pull-down gates pick up from sa/sb, so no driver
+output rises above vdd or falls below vss (10 k x 1.1 pF = 11 ns).} -900 800 0 0 0.2 0.2 {}
