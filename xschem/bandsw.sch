@@ -236,25 +236,9 @@ C {devices/lab_pin.sym} -420 520 0 0 {name=l54 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -380 550 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -380 520 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {pdg = NAND(bandb, en) = band OR NOT en: the pull-downs' gate.} -600 580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 -300 0 0 {name=Cbp_a value=170f}
-C {devices/lab_pin.sym} 1400 -330 0 0 {name=l57 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 1400 -270 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1500 -300 0 0 {name=Cbp_b value=170f}
-C {devices/lab_pin.sym} 1500 -330 0 0 {name=l59 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 1500 -270 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1600 -300 0 0 {name=Cw_a value=10f}
-C {devices/lab_pin.sym} 1600 -330 0 0 {name=l61 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 1600 -270 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 -300 0 0 {name=Cw_b value=10f}
-C {devices/lab_pin.sym} 1700 -330 0 0 {name=l63 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 1700 -270 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {Estimates until the block is drawn: Cbp_a/b, each Cb's bottom plate (met3, 112 um square)
-to substrate, 12 aF/um2 area + 40 aF/um edge, 170 fF; Cw_a/b, the switch's source and
-drain buses across 8 devices, 10 fF; Cs_ab, the drain and source straps' coupling across
-the switch, about 0.05 fF per um of strap over its 600 um width, 30 fF.} 1400 -420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 -300 0 0 {name=Cs_ab value=30f}
-C {devices/lab_pin.sym} 1800 -330 0 0 {name=l65 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 1800 -270 0 0 {name=l66 sig_type=std_logic lab=sb}
+T {Wire loads: the drawn layout's extraction now supplies them, so no estimate is kept here.
+Each Cb's met3 bottom plate and the sa/sb buses load sa and sb to ground, and the
+strips that leave the switch for the two buses couple sa to sb.} 1400 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -900 700 0 0 {name=RL1 W=0.35 L=55.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -900 670 0 0 {name=l70a sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -900 730 0 0 {name=l70b sig_type=std_logic lab=vlow}
