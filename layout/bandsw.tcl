@@ -176,8 +176,8 @@ set tracks(lower) {band -96.5 en -97.5 bandb -98.5 vm -99.5 vlow -100.5 gsw -101
 #================================================================================
 
 # Each is a 4 x 4 array of 27.8 um MIMs, 25 pF. Bottom plates are joined on
-# met3 across the whole array; top plates rise by column to a met4/met5 bar
-# along the top edge, which carries la or lb out to the outer end.
+# met3 across the whole array and top plates by a met5 sheet over it, so that
+# the tank current spreads through sheets rather than the generator's strips.
 foreach side {-1 1} array {Cb1 Cb2} turn {"" mirror} {
     set ax [expr {$side * $array_x}]
     device cap_mim_m3_1 $array $ax 0 {w 27.8 l 27.8 nx 4 ny 4} $turn
@@ -185,11 +185,12 @@ foreach side {-1 1} array {Cb1 Cb2} turn {"" mirror} {
     rect metal3 [expr {$ax - $array_half}] -58.2 [expr {$ax + $array_half}] 58.2
 
     foreach column {-47.02 -16.16 14.70 45.56} {
-        set x [expr {$ax - $side * $column}]
-        rect metal4 [expr {$x - 0.26}] 58.7 [expr {$x + 0.26}] 59.6
+        foreach row {-44.1 -14.7 14.7 44.1} {
+            set x [expr {$ax - $side * $column}]
+            via via4 [expr {$x - 10.0}] [expr {$row - 10.0}] [expr {$x + 10.0}] [expr {$row + 10.0}]
+        }
     }
-    rect metal4 [expr {$ax - $array_half}] 59.4 [expr {$ax + $array_half}] 62.4
-    via via4 [expr {$ax - 60.8}] 59.6 [expr {$ax + 60.8}] 62.2
+    rect metal5 [expr {$ax - $array_half}] -58.2 [expr {$ax + $array_half}] 58.2
 }
 
 #================================================================================
@@ -350,8 +351,8 @@ proc track_pin {channel net index} {
     pin $net metal3 $start($channel,$net) [expr {$y - 0.25}] [expr {$start($channel,$net) + 2.0}] [expr {$y + 0.25}] $index
 }
 
-pin la metal5 [expr {-$array_x - 60.9}] 59.6 [expr {-$array_x - 50.9}] 62.2 1
-pin lb metal5 [expr {$array_x + 50.9}] 59.6 [expr {$array_x + 60.9}] 62.2 2
+pin la metal5 [expr {-$array_x - $array_half}] -5.0 [expr {-$array_x - $array_half + 5.0}] 5.0 1
+pin lb metal5 [expr {$array_x + $array_half - 5.0}] -5.0 [expr {$array_x + $array_half}] 5.0 2
 track_pin lower band 3
 track_pin lower en   4
 track_pin upper vdd  5
