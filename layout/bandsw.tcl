@@ -215,7 +215,7 @@ for {set k 0} {$k < 8} {incr k} {
     }
 }
 
-# gate bars on both ends of the fingers, joined below the row as gsw
+# gate bars on both ends of the fingers, joined below the switch as gsw
 foreach s {-1 1} {
     rect metal1 [expr {$s * 4.85}] -20.9 [expr {$s * 5.08}] 19.3
 }
@@ -242,7 +242,7 @@ foreach s {-1 1} {
 
 foreach s {-1 1} name {MPD1 MPD2} {
     set cx [expr {$s * $pulldown_x}]
-    device nfet_01v8 $name $cx $pulldown_y {w 5 l 0.15 nf 4}
+    device nfet_01v8 $name $cx $pulldown_y {w 5 l 0.15 nf 4}   ;# W 20: about 40 Ohm damps sa/sb
 
     # drains out to the bus, sources in to vlow
     foreach k {0 1 2 3 4} {
@@ -316,8 +316,8 @@ via1 23.0 $bottom(RL1c)
 stub lower vlow 23.0 $bottom(RL1c)
 
 # band -> bandb -> gsw_d
-transistor nfet_01v8 MN2 -21.0 2 2 vss gsw_d bandb 1   ;# W 4, 2 fingers
-transistor pfet_01v8 MP2 -25.0 4 2 vdd gsw_d bandb 1   ;# W 8, 2 fingers
+transistor nfet_01v8 MN2 -21.0 2 2 vss gsw_d bandb 1   ;# W 4: the switch gate's 1.1 pF in a few ns
+transistor pfet_01v8 MP2 -25.0 4 2 vdd gsw_d bandb 1   ;# W 8, as MN2
 transistor nfet_01v8 MN1 -29.0 1 1 vss bandb band 1
 transistor pfet_01v8 MP1 -32.5 2 1 vdd bandb band 1
 
@@ -328,9 +328,9 @@ transistor pfet_01v8 MP3 33.5 2 1 vdd pdg_d bandb 1
 transistor pfet_01v8 MP4 37.0 2 1 vdd pdg_d en 1
 
 # gate and vlow decoupling MIMs
-mim CG 16 -46.0 upper gsw_d   ;# 0.5 pF
-mim CP 12 46.0 upper pdg_d    ;# 0.3 pF
-mim CL 28 72.0 lower vlow     ;# 1.6 pF
+mim CG 16 -46.0 upper gsw_d   ;# 0.5 pF with RG
+mim CP 12 46.0 upper pdg_d    ;# 0.3 pF with RP
+mim CL 28 72.0 lower vlow     ;# 1.6 pF holds vlow
 
 #================================================================================
 # Tracks and ports
