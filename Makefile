@@ -16,6 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
 .PHONY: all netlist layout run test pytest signoff pending plots lock clean
+.DELETE_ON_ERROR:
 
 all: netlist
 
@@ -38,10 +39,16 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
-	@test -s $@ || { echo "layout $*: no GDS written, see build/layout/$*.log"; exit 1; }
+	@test -s $@ || { echo "layout $*: no GDS written, see build/layout/$*.log"; rm -f $@; exit 1; }
 
-run: netlist
-	signoff sim signoff/isstune.toml tune --corner tt
+# The tune bench takes minutes: its progress is the count of finished points, one file each.
+RUN_DIR := build/signoff/isstune.sim.tune/spec/tune/tt
+run: netlist layout
+	@signoff sim signoff/isstune.toml tune --corner tt & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null; do \
+	  sleep 15; done_points=$$(ls $(RUN_DIR)/*.txt 2>/dev/null | wc -l); \
+	  echo "tune tt: $$done_points of $$(cat $(RUN_DIR)/points_total 2>/dev/null || echo '?') points"; \
+	done; wait $$pid
 
 pytest:
 	$(PYTHON) -m pytest -q tests

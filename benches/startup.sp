@@ -1,14 +1,13 @@
-* Isstune start-up: enable with a small differential kick, low band and high band at code 15
-* Hand-written. Code 15 is the lowest-swing code of each band (most C, least Rp in the
-* high band). The tank starts 50 mV apart (25 mV a side about the enable-off level); en
-* rises at 1 ns through 1 kOhm with a 50 ps edge, and the transient runs 300 ns. The post
-* script (benches/startup_post.py) takes the envelope from the zero crossings: t90_ns is
-* the later of the two bands' 90% times after the en edge, and the settled frequencies
-* show that the tank settles on its main mode, not the L1 / L2 + Cb mode near 0.44 GHz.
-* The largest |Vgs|, |Vgd|, |Vds| of every MOSFET through enable and start-up is taken in
-* ngspice by build/stress/measure.inc, which benches/vcosim.py writes from the netlists
-* (make netlist): the first transient is the low-band enable, when the tank's common-mode
-* step reaches the off band switch through its DC blocks.
+* Isstune start-up bench
+*--------------------------------------------------------------------------------
+* startup.sp   enable from a small kick, both bands, code 15
+*--------------------------------------------------------------------------------
+
+* Code 15 holds the most C and, in the high band, the least Rp; vtune 1.5 V is the
+* lowest-swing setting of each band, so the two 1.5 V transients are the slowest
+* starts. The low band also starts at vtune 0.9 V, where the tank's common-mode step
+* at enable reaches the off band switch through its DC blocks. The tank nodes start
+* 1 mV apart (0.5 mV a side).
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/isstune.spice
 
@@ -23,11 +22,11 @@ cdivn outn 0 100f
 
 ven en_s 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_s en 1k
-* band = bandv x vdd: 0 for the first transient, 1 for the second.
-.param bandv=0
+* band and vtune, set for each transient
+.param bandv=0 vtunev=0.9
 vband band_s 0 {bandv*vdd}
 rband band_s band 1k
-* Code 15, trim code 2 (nominal), vtune mid-range.
+* code 15, trim code 2 (nominal)
 vb3 b3_s 0 {vdd}
 rb3 b3_s b3 1k
 vb2 b2_s 0 {vdd}
@@ -42,7 +41,7 @@ vt1 t1_s 0 {vdd}
 rt1 t1_s t1 1k
 vt0 t0_s 0 0
 rt0 t0_s t0 1k
-vvtune vtune_s 0 0.9
+vvtune vtune_s 0 {vtunev}
 rvtune vtune_s vtune 1k
 
 .ic v(xdut.tp)=0.0005 v(xdut.tn)=-0.0005
@@ -51,21 +50,38 @@ rvtune vtune_s vtune 1k
 set num_threads=1
 set wr_vecnames
 option numdgt=12
-* Every MOSFET terminal node of the macro, for the device stress through enable.
+* device stress: every MOSFET terminal node of the macro
 .include $ROOT/build/stress/save.inc
 save v(xdut.tp) v(xdut.tn) v(xdut.top)
+* low band, vtune 0.9 V
 tran 5p 300n 0 5p
 wrdata startup_lb.txt v(xdut.tp) v(xdut.tn) v(xdut.top)
 .include $ROOT/build/stress/measure.inc
 echo stress_lb_v = $&stress_v
 echo stress_lb_pair $&stress_k
+
+destroy all
+alterparam bandv=0
+alterparam vtunev=1.5
+reset
+
+* low band, vtune 1.5 V
+tran 5p 300n 0 5p
+wrdata startup_lbl.txt v(xdut.tp) v(xdut.tn) v(xdut.top)
+.include $ROOT/build/stress/measure.inc
+echo stress_lbl_v = $&stress_v
+echo stress_lbl_pair $&stress_k
+
 destroy all
 alterparam bandv=1
+alterparam vtunev=1.5
 reset
+
+* high band, vtune 1.5 V
 tran 5p 300n 0 5p
-wrdata startup_hb.txt v(xdut.tp) v(xdut.tn) v(xdut.top)
+wrdata startup_hbl.txt v(xdut.tp) v(xdut.tn) v(xdut.top)
 .include $ROOT/build/stress/measure.inc
-echo stress_hb_v = $&stress_v
-echo stress_hb_pair $&stress_k
+echo stress_hbl_v = $&stress_v
+echo stress_hbl_pair $&stress_k
 .endc
 .end

@@ -1,13 +1,11 @@
-"""Post script of bench startup: 90% start-up time and settled frequency of both bands.
-
-Reads startup_lb.txt and startup_hb.txt, which benches/startup.sp writes in the run's
-folder, and prints t90_ns (the later band), t90_lb_ns, t90_hb_ns, f_lb_mhz, f_hb_mhz and
-amp_lb_v, amp_hb_v (settled differential peak), and stress_max_v, the larger of the two
-device-stress figures that the deck computed in ngspice and echoed into run.log. The envelope is the per-cycle peak of the
-differential tank voltage; its final value is the mean over the last 50 ns; t90 is counted
-from the en edge at 1 ns. A band whose oscillator has not started by the end of the run
-prints a t90 of the run's length after the en edge: a lower bound, which misses the row.
-"""
+# ------------------------------------------------------------------------------
+# startup_post.py   start-up time, frequency and stress of the start-up bench
+# ------------------------------------------------------------------------------
+"""Reads the three transients that benches/startup.sp writes in the run's folder. t90 is
+counted from the en edge at 1 ns on the per-cycle peak of the differential tank voltage,
+whose final value is the mean over the last 50 ns. A transient whose oscillator has not
+started by the end of the run gets the run's length after the en edge as its t90: a lower
+bound, which misses the row."""
 
 import os
 import re
@@ -37,21 +35,24 @@ def band(folder, tag):
             float(env[te >= te[-1] - FINAL_WINDOW].mean()))
 
 
+TAGS = ("lb", "lbl", "hbl")   # low band 0.9 V, low band 1.5 V, high band 1.5 V
+
+
 def stress(folder):
-    """The larger of the two transients' device stress, which the deck echoed into run.log."""
+    """The largest device stress of the transients, which the deck echoed into run.log."""
     text = (folder / "run.log").read_text(errors="replace")
-    found = [float(v) for v in re.findall(r"(?m)^stress_(?:lb|hb)_v = (\S+)\s*$", text)]
-    if len(found) != 2:
-        raise ValueError(f"run.log holds {len(found)} stress figures, not 2")
-    return max(found)
+    found = {tag: float(v) for tag, v in re.findall(r"(?m)^stress_(\w+)_v = (\S+)\s*$", text)}
+    if sorted(found) != sorted(TAGS):
+        raise ValueError(f"run.log holds stress figures for {sorted(found)}, not {list(TAGS)}")
+    return max(found.values())
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    lb, hb = band(folder, "lb"), band(folder, "hb")
+    runs = {tag: band(folder, tag) for tag in TAGS}
     print(f"stress_max_v = {stress(folder):.6g}")
-    print(f"t90_ns = {max(lb[0], hb[0]) * 1e9:.6g}")
-    for tag, (t90, f, amp) in (("lb", lb), ("hb", hb)):
+    print(f"t90_ns = {max(r[0] for r in runs.values()) * 1e9:.6g}")
+    for tag, (t90, f, amp) in runs.items():
         print(f"t90_{tag}_ns = {t90 * 1e9:.6g}")
         print(f"started_{tag} = {int(f is not None)}")
         if f is not None:

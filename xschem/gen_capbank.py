@@ -7,8 +7,8 @@ The output is deterministic; the committed capbank.sch is exactly its output.
 Each unit is  tp - MIM - a - nfet - b - MIM - tn,  the switch at the tank's virtual
 ground. Bit k of b repeats the LSB unit 2^k times (15 units); the trim bits t2..t0
 repeat a smaller trim unit 4, 2, 1 times (7 units). Every bit has its own two-inverter
-driver and a bias line vb<bit> that holds the unit's switch nodes at 0 V when the bit
-is on and at vmid (vdd/2) when it is off.
+driver and a bias line vb<bit> that holds the unit's switch nodes at vlow (vdd/20) when
+the bit is on and at vmid (vdd/2) when it is off.
 """
 
 # ---- sizes (the reasons are in the comments written into the schematic) ----------
@@ -25,6 +25,10 @@ STRAP_FF_PER_UM = 0.05
 CFIX_DIFF_PF = 1.22
 R_BIAS_L = 199.6           # res_high_po 0.35 um wide: about 200 kOhm
 R_MID_L = 39.15            # about 40 kOhm
+R_MID_LOW_L = 35.1         # vmid to vlow, about 36 kOhm
+R_LOW_L = 3.05             # vlow to vss, about 4 kOhm: vlow = vdd/20
+R_GATE_L = 19.1            # gate isolation, about 20 kOhm
+GATE_DECAP_UM = 16         # 0.55 pF MIM on each driver output
 VMID_DECAP_UM = 50.0       # 5.1 pF MIM on vmid
 
 MIM_CA_FF_UM2 = 2.0        # kit MIM density at typical
@@ -129,12 +133,16 @@ for i, p in enumerate(PORTS):
 
 # ---- shared mid-rail for the off-state bias -----------------------------------
 res('Rm1', -300, -650, 'vdd', 'vmid', R_MID_L)
-res('Rm2', -300, -550, 'vmid', 'vss', R_MID_L)
+res('Rm2', -300, -550, 'vmid', 'vlow', R_MID_LOW_L)
+res('Rl', -300, -450, 'vlow', 'vss', R_LOW_L)
 mim('Cmid', -200, -600, 'vmid', 'vss', VMID_DECAP_UM)
 text(-160, -660, f'vmid = vdd/2 from two {R_MID_L} um res_high_po (40 kOhm each, 22 uA),\n'
      f'held by a {mim_pf(VMID_DECAP_UM):.1f} pF MIM so that switching the MSB off does not\n'
      'pull it down: the off switches sit at mid-rail, no junction forward-biases\n'
-     'on a 0.7 V peak swing and |Vgd| stays under 1.98 V at ff_cold.')
+     'on a 0.7 V peak swing and |Vgd| stays under 1.98 V at ff_cold.\n'
+     f'Rm2 is split at vlow = vdd/20 ({R_MID_LOW_L} + {R_LOW_L} um), the on-state level: the switch nodes carry\n'
+     'the tank\'s second-harmonic common mode (about 45 mV peak at ff), and sitting 0.1 V up keeps its\n'
+     'troughs above ground, so no on switch sees |Vgs| above vdd.')
 
 # ---- cfix ---------------------------------------------------------------------
 cfix_side = mim_side_for(CFIX_DIFF_PF / 2)
@@ -148,14 +156,16 @@ text(560, -660, f'cfix = {CFIX_DIFF_PF:.2f} pF differential (retunable: CFIX_DIF
 y0 = -200
 for bi, (pin, n, kind) in enumerate(BITS):
     y = y0 + 300 * bi
-    bkb, gk, vbk = f'{pin}_n', f'{pin}_g', f'vb_{pin}'
+    bkb, gk, vbk, dk = f'{pin}_n', f'{pin}_g', f'vb_{pin}', f'{pin}_d'
     # driver: pin -> inverter -> bkb -> inverter -> gk (switch gates)
     pfet(f'MP1{pin}', -500, y - 60, 'vdd', pin, bkb, 2)
     nfet(f'MN1{pin}', -500, y + 60, bkb, pin, 'vss', 1)
-    pfet(f'MP2{pin}', -350, y - 60, 'vdd', bkb, gk, 4 * max(1, n // 2), max(1, n // 2))
-    nfet(f'MN2{pin}', -350, y + 60, gk, bkb, 'vss', 2 * max(1, n // 2), max(1, n // 2))
-    # bias line: 0 V through MNP when on, vmid through MNM when off
-    nfet(f'MNP{pin}', -200, y + 60, vbk, gk, 'vss', 1)
+    pfet(f'MP2{pin}', -350, y - 60, 'vdd', bkb, dk, 4 * max(1, n // 2), max(1, n // 2))
+    nfet(f'MN2{pin}', -350, y + 60, dk, bkb, 'vss', 2 * max(1, n // 2), max(1, n // 2))
+    res(f'Rg{pin}', -280, y + 160, dk, gk, R_GATE_L)
+    mim(f'Cd{pin}', -220, y + 160, dk, 'vss', GATE_DECAP_UM)
+    # bias line: vlow through MNP when on, vmid through MNM when off
+    nfet(f'MNP{pin}', -200, y + 60, vbk, dk, 'vlow', 1)   # driver side: the gate line bootstraps at enable
     nfet(f'MNM{pin}', -200, y - 60, 'vmid', bkb, vbk, 1)
     if kind == 'lsb':
         side, sw_w, sw_nf = LSB_MIM_UM, LSB_SW_W, LSB_SW_NF
@@ -188,8 +198,10 @@ text(-600, y0 + 300 * len(BITS) - 100,
      'Drivers: b/t pins arrive as 0/vdd through 1 kOhm; inverter 2/1 um, then 2/1 um a unit (4/2 um at\n'
      'least) drives the switch gates. At enable the tank common-mode step couples through the on switches\n'
      'into their gate line; a 4 um PMOS let the MSB line rise 0.13 V above a 1.98 V supply.\n'
+     f'Gate isolation: Rg (20 kOhm) and Cd ({mim_pf(GATE_DECAP_UM):.2f} pF MIM) between each driver and its gate line keep\n'
+     'the driver output off the ripple that the gates pick up from the switch nodes (8 units: 20 k x 1.2 pF = 24 ns).\n'
      'Bias: every switch node sees 200 kOhm (res_high_po) to its bit line vb_<bit>, which MNP holds\n'
-     'at 0 V when on and MNM at vmid when off. 200 kOhm keeps the off-state loss under 2% of the tank Rp; node time constant about 70 ns.')
+     'at vlow when on and MNM at vmid when off. 200 kOhm keeps the off-state loss under 2% of the tank Rp; node time constant about 70 ns.')
 
 # ---- estimated parasitics -------------------------------------------------------
 n_lsb = sum(n for _, n, k in BITS if k == 'lsb')

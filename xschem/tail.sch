@@ -18,12 +18,12 @@ C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=top}
 C {devices/opin.sym} -400 -120 0 0 {name=p7 lab=nbias}
 C {sky130_fd_pr/pfet_01v8.sym} -200 100 0 0 {name=MPI1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -180 70 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -220 100 0 0 {name=l2 lab=en}
+C {devices/lab_pin.sym} -220 100 0 0 {name=l2 lab=en_f}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l3 lab=enb}
 C {devices/lab_pin.sym} -180 100 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=MNI1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -180 170 0 0 {name=l5 lab=enb}
-C {devices/lab_pin.sym} -220 200 0 0 {name=l6 lab=en}
+C {devices/lab_pin.sym} -220 200 0 0 {name=l6 lab=en_f}
 C {devices/lab_pin.sym} -180 230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -180 200 0 0 {name=l8 lab=vss}
 T {en inverter: drives only small switch gates.} -300 260 0 0 0.2 0.2 {}
@@ -98,12 +98,13 @@ C {devices/lab_pin.sym} 1020 -370 0 0 {name=l54 lab=pgb}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l55 lab=vdd}
 T {Leg B's gate switch: a transmission gate to the
 PMOS gate line, wide so leg B follows en in a few ns.} 1060 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPU L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPU L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 -330 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l57 lab=band}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l58 lab=pgb}
 C {devices/lab_pin.sym} 1320 -300 0 0 {name=l59 lab=vdd}
-T {band = 0: leg B's gate to vdd (off).} 1340 -300 0 0 0.2 0.2 {}
+T {band = 0: leg B's gate to vdd (off). 8 um, so leg B's 550 um gate, which picks up
+the top node's ripple, cannot lift pgb above vdd.} 1340 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 650 0 0 {name=MPN L=0.5 W=30 nf=3 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 120 620 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 80 650 0 0 {name=l102 lab=pg}
@@ -127,3 +128,19 @@ gate-drain charge of legs A and B (1400 um of PMOS) pulled top to -0.28 V when e
 (leg A |Vds| 2.08 V at 1.8 V, start-up bench); 4 pF divides that step by about ten and
 charges to top's 1.2 V in about 2 ns. It also shunts the tail's noise at twice the
 oscillation frequency (reference, resonator-switching paper, section 2.2).} 1540 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CB model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -330 0 0 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l141 lab=pgb}
+T {CB: 4 pF MIM from vdd to pgb. With leg B off, its 550 um gate couples the top
+node's ripple into pgb, and through MTN's gate into the band pin; CB holds pgb
+at vdd. In the high band it adds 4 pF to the mirror gate's 6 pF.} 1540 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -100 0 0 {name=RE W=0.35 L=99 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 -130 0 0 {name=l142 lab=en}
+C {devices/lab_pin.sym} -400 -70 0 0 {name=l143 lab=en_f}
+C {devices/lab_pin.sym} -420 -100 0 0 {name=l144 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -100 0 0 {name=CE model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 -130 0 0 {name=l145 lab=en_f}
+C {devices/lab_pin.sym} -300 -70 0 0 {name=l146 lab=vss}
+T {RE / CE: 100 kOhm and 0.2 pF, 20 ns on en before the en inverter. A fast en edge
+kicks the inverter's output above vdd through its gate-drain capacitance before it
+turns; the slow edge keeps enb within the rails. It delays the start by about 15 ns.} -400 -230 0 0 0.2 0.2 {}
