@@ -1,0 +1,439 @@
+#-------------------------------------------------------------------------------
+# capbank.tcl   switched-MIM capacitor array with drivers, Magic
+#-------------------------------------------------------------------------------
+
+#===============================================================================
+# Sizes
+#===============================================================================
+
+set unit_pitch    42.0     ;# unit slot width
+set row_pitch     40.5     ;# channel, resistor row and MIM row
+set mim_center    32.1     ;# MIM row centre above the row base
+set res_base      11.5     ;# resistor row above the row base
+set link_y        12.5     ;# switch nodes meet their resistors here
+
+# unit kinds: MIM side, switch finger width (8 fingers)
+set unit_mim(lsb)  12.8    ;# 0.34 pF: LSB step 0.143 pF
+set unit_fet(lsb)  11.75   ;# 94 um: Ron about 10 Ohm
+set unit_mim(trim) 11.71   ;# 0.84 of the LSB MIM
+set unit_fet(trim) 10.0    ;# 80 um, same ratio
+set bias_segment   12.61   ;# 16 folds: 199.6 um of res_high_po 0.35
+
+# bits: name, units, unit kind, final-stage fingers
+set bits {
+    b3 8 lsb  4
+    b2 4 lsb  2
+    b1 2 lsb  1
+    b0 1 lsb  1
+    t2 4 trim 2
+    t1 2 trim 1
+    t0 1 trim 1
+}
+
+# common-centroid placement, top row first; b0 and t0 share the centre, d is a dummy
+set placement {
+    {t2 b3 b2 b3 t1 t2}
+    {b3 b2 b0 d  b3 b1}
+    {b1 b3 d  t0 b2 b3}
+    {t2 t1 b3 b2 b3 t2}
+}
+
+# channel lines below every row, bottom up
+set lines {vb_t0 vb_t1 vb_t2 vb_b0 vb_b1 vb_b2 vb_b3 g_t0 g_t1 g_t2 g_b0 g_b1 g_b2 g_b3 vss}
+
+#===============================================================================
+# Drawing helpers
+#===============================================================================
+
+proc um {value} {
+    return "[format %.3f $value]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# contact centred on x y, with the metal that its rules ask for around it
+array set via_size  {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+array set via_metal {
+    mcon {m1 0.09 0.09}
+    via1 {m1 0.0 0.03 m2 0.0 0.03}
+    via2 {m2 0.0 0.05 m3 0.03 0.03}
+    via3 {m3 0.06 0.06 m4 0.06 0.06}
+    via4 {m5 0.21 0.21}
+}
+proc via {type x y} {
+    global via_size via_metal
+    set half [expr {$via_size($type) / 2.0}]
+    foreach {layer margin_x margin_y} $via_metal($type) {
+        rect $layer [expr {$x - $half - $margin_x}] [expr {$y - $half - $margin_y}] \
+            [expr {$x + $half + $margin_x}] [expr {$y + $half + $margin_y}]
+    }
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# kit device from its generator, lower left of its bounding box at x y
+proc device {kind name x y flip args} {
+    set parameters [sky130::sky130_fd_pr__${kind}_defaults]
+    foreach {key value} $args {
+        dict set parameters $key $value
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$parameters
+    select cell $name
+    if {$flip} {
+        sideways
+    }
+    move to [um $x] [um $y]
+    select clear
+}
+
+#===============================================================================
+# Transistor wiring
+#===============================================================================
+
+# generator geometry from the bounding box: strips of diffusion contact, gate pads
+proc fet_strip_x {x nf i} {
+    set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
+    return [expr {$x + 0.835 + $pitch * $i}]
+}
+
+proc fet_width {nf} {
+    return [expr {$nf == 1 ? 2.11 : 1.67 + 0.48 * $nf}]
+}
+
+# joins the gate pads into a frame whose left side runs x 0.2..0.48; ties the guard ring
+# to a bar on the right side
+proc fet_frame {x y w nf kind} {
+    set first  [expr {$kind eq "pfet" ? 1.095 : 1.05}]
+    set gap    [expr {$kind eq "pfet" ? 0.205 : 0.16}]
+    set width  [fet_width $nf]
+    set height [expr {2 * $first + $w}]
+    set top    [expr {$y + $first + $w + $gap}]
+    set reach  [expr {$nf == 1 ? 1.2 : 0.93 + 0.48 * ($nf - 1) + 0.29}]
+    rect m1 [expr {$x + 0.2}] [expr {$y + 0.66}] [expr {$x + 0.48}] [expr {$top + 0.23}]
+    rect m1 [expr {$x + 0.2}] [expr {$y + 0.66}] [expr {$x + $reach}] [expr {$y + 0.89}]
+    rect m1 [expr {$x + 0.2}] $top [expr {$x + $reach}] [expr {$top + 0.23}]
+    set ring [expr {$x + $width - 0.265}]
+    rect m1 [expr {$ring - 0.145}] [expr {$y + 0.3}] [expr {$ring + 0.145}] [expr {$y + $height - 0.3}]
+    for {set ty [expr {$y + 1.0}]} {$ty < $y + $height - 1.0} {set ty [expr {$ty + 1.0}]} {
+        rect mcon [expr {$ring - 0.085}] $ty [expr {$ring + 0.085}] [expr {$ty + 0.17}]
+    }
+    return [list [expr {$x + 0.34}] [expr {$top - 0.15}] $ring [expr {$y + $height - 0.5}] \
+        [expr {$y + $first + $w - 0.2}]]
+}
+
+#===============================================================================
+# Array unit: MIM to tp, switch, MIM to tn, two bias resistors
+#===============================================================================
+
+proc unit {name column row kind bit} {
+    global unit_pitch row_pitch mim_center res_base link_y unit_mim unit_fet bias_segment lines
+    set xu   [expr {$column * $unit_pitch}]
+    set yr   [expr {$row * $row_pitch}]
+    set yc   [expr {$yr + $mim_center}]
+    set side $unit_mim($kind)
+    set w    $unit_fet($kind)
+    set mim_w [expr {$side + 1.86}]
+    set mim_h [expr {$side + 0.4}]
+    set mim_y [expr {$yc - $mim_h / 2}]
+    set fet_x [expr {$xu + $unit_pitch / 2 - 2.755}]
+    set fet_y [expr {$yc - (2.1 + $w) / 2}]
+    set right [expr {$xu + $unit_pitch}]
+
+    # MIMs, top plates facing the switch
+    device cap_mim_m3_1 ${name}_cp [expr {$xu + 2.0}] $mim_y 1 w $side l $side
+    device cap_mim_m3_1 ${name}_cn [expr {$right - 2.0 - $mim_w}] $mim_y 0 w $side l $side
+    device nfet_01v8 ${name}_m $fet_x $fet_y 0 w $w nf 8 l 0.15
+
+    # top plates down to the switch nodes
+    foreach {plate island spine} [list \
+            [expr {$xu + $side + 3.465}] [expr {$xu + 17.9}] [expr {$xu + 18.3}] \
+            [expr {$right - $side - 3.465}] [expr {$right - 17.9}] [expr {$right - 18.3}]] {
+        rect m4 [expr {$plate + ($plate < $island ? -1.0 : 1.0)}] [expr {$yc - 0.8}] \
+            [expr {$spine + ($plate < $island ? 0.4 : -0.4)}] [expr {$yc + 0.8}]
+        rect m3 [expr {$spine - 0.4}] [expr {$yc - 1.0}] [expr {$spine + 0.4}] [expr {$yc + 1.0}]
+        via via3 $spine [expr {$yc + 0.45}]
+        via via2 $spine [expr {$yc - 0.45}]
+        rect m2 [expr {$spine - 0.4}] [expr {$yr + $link_y - 0.25}] [expr {$spine + 0.4}] \
+            [expr {$fet_y + 1.05 + $w}]
+    }
+
+    # switch combs: even strips to a, odd strips to b
+    for {set k 0} {$k < 6} {incr k} {
+        set by [expr {$fet_y + 1.05 + $w * ($k + 0.5) / 6.0}]
+        if {$k % 2 == 0} {
+            rect m2 [expr {$xu + 17.9}] [expr {$by - 0.25}] [expr {[fet_strip_x $fet_x 8 8] + 0.18}] \
+                [expr {$by + 0.25}]
+            foreach i {0 2 4 6 8} { via via1 [fet_strip_x $fet_x 8 $i] $by }
+        } else {
+            rect m2 [expr {[fet_strip_x $fet_x 8 1] - 0.18}] [expr {$by - 0.25}] [expr {$right - 17.9}] \
+                [expr {$by + 0.25}]
+            foreach i {1 3 5 7} { via via1 [fet_strip_x $fet_x 8 $i] $by }
+        }
+    }
+    lassign [fet_frame $fet_x $fet_y $w 8 nfet] gate_x gate_top body_x
+    set line_y [expr {$yr + 0.6}]
+    rect m1 [expr {$body_x - 0.145}] [expr {$line_y + 0.7 * 14 - 0.2}] [expr {$body_x + 0.145}] \
+        [expr {$fet_y + 1.0}]
+    via via1 $body_x [expr {$line_y + 0.7 * 14}]
+
+    if {$bit eq "d"} {
+        # dummy: plates, switch nodes and gate tied to vss
+        rect m3 [expr {$xu + $side + 3.7}] [expr {$yc - 1.0}] [expr {$xu + 18.1}] [expr {$yc + 1.0}]
+        rect m3 [expr {$right - 18.1}] [expr {$yc - 1.0}] [expr {$right - $side - 3.7}] [expr {$yc + 1.0}]
+        rect m2 [expr {$xu + 17.9}] [expr {$yr + $link_y - 0.25}] [expr {$right - 17.9}] \
+            [expr {$yr + $link_y + 0.25}]
+        rect m1 [expr {$gate_x - 0.14}] [expr {$yr + $link_y - 0.2}] [expr {$gate_x + 0.14}] \
+            [expr {$fet_y + 0.9}]
+        via via1 $gate_x [expr {$yr + $link_y}]
+        via via1 $body_x [expr {$yr + $link_y}]
+        return
+    }
+
+    # bias resistors, pads at the bottom: vb outside, switch node inside
+    set res_y [expr {$yr + $res_base}]
+    device res_high_po_0p35 ${name}_ra [expr {$xu + 2.0}] $res_y 0 l $bias_segment nx 16 snake 1 guard 0
+    device res_high_po_0p35 ${name}_rb [expr {$right - 14.8}] $res_y 0 l $bias_segment nx 16 snake 1 guard 0
+    set link [expr {$yr + $link_y}]
+    foreach {pad spine} [list [expr {$xu + 14.625}] [expr {$xu + 18.3}] \
+                              [expr {$right - 14.625}] [expr {$right - 18.3}]] {
+        via mcon $pad $link
+        via via1 $pad $link
+        rect m2 $pad [expr {$link - 0.25}] $spine [expr {$link + 0.25}]
+    }
+
+    # gate and bias stubs into the channel
+    set gate_line [expr {$line_y + 0.7 * [lsearch $lines g_$bit]}]
+    set bias_line [expr {$line_y + 0.7 * [lsearch $lines vb_$bit]}]
+    rect m1 [expr {$gate_x - 0.14}] [expr {$gate_line - 0.2}] [expr {$gate_x + 0.14}] [expr {$fet_y + 0.9}]
+    via via1 $gate_x $gate_line
+    foreach pad [list [expr {$xu + 2.175}] [expr {$right - 2.175}]] {
+        via mcon $pad $link
+        rect m1 [expr {$pad - 0.17}] [expr {$bias_line - 0.2}] [expr {$pad + 0.17}] [expr {$link + 0.2}]
+        via via1 $pad $bias_line
+    }
+
+    # bottom plates up to the tank lines on metal5
+    foreach strip [list [expr {$xu + 1.9}] [expr {$right - 1.9}]] {
+        rect m4 [expr {$strip - 0.6}] [expr {$mim_y + 0.06}] [expr {$strip + 0.6}] [expr {$mim_y + $mim_h - 0.06}]
+        foreach dy {-3.5 0 3.5} {
+            via via4 $strip [expr {$yc + $dy}]
+        }
+    }
+}
+
+#===============================================================================
+# Driver of one bit: two inverters and the bias selector
+#===============================================================================
+
+# tracks above the devices, bottom up
+set tracks {vss vdd vmid pin bkb gate bias}
+
+proc track_y {base net} {
+    global tracks
+    return [expr {$base + 7.2 + 0.8 * [lsearch $tracks $net]}]
+}
+
+# a terminal rises on metal2 to its track
+proc rise {base x y net} {
+    set ty [track_y $base $net]
+    via via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$ty + 0.2}]
+    via via2 $x $ty
+}
+
+# device row: kind, name, finger width, fingers, gate, even strips, odd strips, body
+proc driver {bit units stage base} {
+    set x -58.0
+    set rows [list \
+        pfet MP1 2 1 pin vdd bkb vdd \
+        pfet MP2 4 $stage bkb vdd gate vdd \
+        nfet MN1 1 1 pin vss bkb vss \
+        nfet MN2 2 $stage bkb vss gate vss \
+        nfet MNP 1 1 gate vss bias vss \
+        nfet MNM 1 1 bkb vmid bias vss]
+    foreach {kind name w nf gate even odd body} $rows {
+        device ${kind}_01v8 ${name}$bit $x $base 0 w $w nf $nf l 0.15
+        lassign [fet_frame $x $base $w $nf $kind] gate_x gate_y body_x body_y strip_y
+        rise $base $gate_x $gate_y $gate
+        rise $base $body_x $body_y $body
+        for {set i 0} {$i <= $nf} {incr i} {
+            rise $base [fet_strip_x $x $nf $i] $strip_y [expr {$i % 2 == 0 ? $even : $odd}]
+        }
+        set x [expr {$x + [fet_width $nf] + 1.5}]
+    }
+}
+
+#===============================================================================
+# Layout
+#===============================================================================
+
+box values 0 0 0 0
+snap internal
+load capbank -silent
+
+# units and dummy ring
+set columns 8
+set row_count 6
+for {set row 0} {$row < $row_count} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set bit d
+        set kind lsb
+        if {$row > 0 && $row < $row_count - 1 && $column > 0 && $column < $columns - 1} {
+            set bit [lindex $placement [expr {$row_count - 2 - $row}] [expr {$column - 1}]]
+            if {[string index $bit 0] eq "t"} {
+                set kind trim
+            }
+        }
+        unit u${row}_$column $column $row $kind $bit
+    }
+}
+
+# channel lines and their spine on the left
+set array_right [expr {$columns * $unit_pitch}]
+set array_top   [expr {$row_count * $row_pitch}]
+for {set i 0} {$i < [llength $lines]} {incr i} {
+    set spine_x [expr {-2.0 - 0.8 * $i}]
+    rect m1 [expr {$spine_x - 0.17}] 0.4 [expr {$spine_x + 0.17}] \
+        [expr {($row_count - 1) * $row_pitch + 0.6 + 0.7 * $i + 0.2}]
+    for {set row 0} {$row < $row_count} {incr row} {
+        set y [expr {$row * $row_pitch + 0.6 + 0.7 * $i}]
+        rect m2 [expr {$spine_x - 0.2}] [expr {$y - 0.17}] $array_right [expr {$y + 0.17}]
+        via via1 $spine_x $y
+    }
+}
+
+# tank lines on metal5: tp collected above the array, tn below
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set xu [expr {$column * $unit_pitch}]
+    rect m5 [expr {$xu + 1.0}] [expr {$row_pitch + 20.0}] [expr {$xu + 2.8}] [expr {$array_top + 7.0}]
+    rect m5 [expr {$xu + $unit_pitch - 2.8}] -7.0 [expr {$xu + $unit_pitch - 1.0}] \
+        [expr {($row_count - 1) * $row_pitch}]
+}
+rect m5 0 [expr {$array_top + 1.0}] [expr {$array_right + 28.6}] [expr {$array_top + 7.0}]
+rect m5 0 -7.0 [expr {$array_right + 28.6}] -1.0
+
+# cfix: two floating MIMs, antiparallel between tp and tn
+set cfix_side 17.31   ;# 0.61 pF each: 1.22 pF differential
+set cfix_x [expr {$array_right + 4.0}]
+set cfix_w [expr {$cfix_side + 1.86}]
+set cfix_h [expr {$cfix_side + 0.4}]
+foreach {name y plate_net} [list Cfix1 [expr {$array_top - 20.0}] tp Cfix2 2.0 tn] {
+    device cap_mim_m3_1 $name $cfix_x $y 0 w $cfix_side l $cfix_side
+    set yc [expr {$y + $cfix_h / 2}]
+    rect m4 [expr {$cfix_x - 2.2}] [expr {$yc - 4.0}] [expr {$cfix_x + 1.0}] [expr {$yc + 4.0}]
+    foreach dy {-2.5 0 2.5} {
+        via via4 [expr {$cfix_x - 1.1}] [expr {$yc + $dy}]
+    }
+    set strip [expr {$cfix_x + $cfix_side + 1.6}]
+    set column [expr {$plate_net eq "tp" ? $strip + 1.7 : $strip + 5.2}]
+    rect m4 [expr {$strip - 0.24}] [expr {$y + 0.06}] [expr {$column + 0.6}] [expr {$y + $cfix_h - 0.06}]
+    foreach dy {-4.0 0 4.0} {
+        via via4 $column [expr {$yc + $dy}]
+    }
+}
+set drop_x [expr {$cfix_x - 1.1}]
+rect m5 [expr {$drop_x - 1.0}] [expr {$array_top - 20.0}] [expr {$drop_x + 1.0}] [expr {$array_top + 7.0}]
+rect m5 [expr {$drop_x - 1.0}] -7.0 [expr {$drop_x + 1.0}] [expr {2.0 + $cfix_h}]
+set strip [expr {$cfix_x + $cfix_side + 1.6}]
+rect m5 [expr {$strip + 0.8}] -7.0 [expr {$strip + 2.6}] [expr {$array_top - 20.0 + $cfix_h}]
+rect m5 [expr {$strip + 4.3}] 2.0 [expr {$strip + 6.1}] [expr {$array_top + 7.0}]
+
+# drivers, two to an array row so that their tracks miss the channels
+set k 0
+foreach {bit units kind stage} $bits {
+    set base [expr {($k / 2) * $row_pitch + ($k % 2 == 0 ? 13.0 : 26.0)}]
+    driver $bit $units $stage $base
+    foreach net {vss vdd vmid pin bkb gate bias} {
+        set y [track_y $base $net]
+        set end -20.0
+        switch $net {
+            vss  { set end [expr {-2.0 - 0.8 * [lsearch $lines vss]}] }
+            gate { set end [expr {-2.0 - 0.8 * [lsearch $lines g_$bit]}] }
+            bias { set end [expr {-2.0 - 0.8 * [lsearch $lines vb_$bit]}] }
+        }
+        rect m3 -64.0 [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
+        if {$end > -20.0} {
+            rect m2 [expr {$end - 0.2}] [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
+            via via1 $end $y
+            via via2 $end $y
+        }
+    }
+    via via2 -61.8 [track_y $base vdd]
+    via via2 -63.0 [track_y $base vmid]
+    box values [um -64.0] [um [expr {[track_y $base pin] - 0.2}]] [um -63.6] [um [expr {[track_y $base pin] + 0.2}]]
+    label $bit c m3
+    port make
+    incr k
+}
+
+# supply and mid-rail verticals beside the drivers
+set top_base [expr {3 * $row_pitch + 13.0}]
+rect m2 -62.0 [expr {[track_y 13.0 vdd] - 0.2}] -61.6 150.0
+rect m2 -63.2 9.0 -62.8 [expr {[track_y $top_base vmid] + 0.2}]
+
+# vss link under the drivers, from the mid-rail parts to the spine
+set vss_spine [expr {-2.0 - 0.8 * [lsearch $lines vss]}]
+rect m3 -98.0 4.8 [expr {$vss_spine + 0.2}] 5.2
+rect m2 [expr {$vss_spine - 0.2}] 4.8 [expr {$vss_spine + 0.2}] 5.2
+via via1 $vss_spine 5.0
+via via2 $vss_spine 5.0
+
+# mid-rail divider: Rm2 to vss below, Rm1 to vdd above; straight resistors come with their metal1
+set rm_x -66.5
+device res_high_po_0p35 Rm2 $rm_x 13.0 0 l 39.15 guard 0   ;# 40 kOhm each, 22 uA
+device res_high_po_0p35 Rm1 $rm_x 60.0 0 l 39.15 guard 0
+set pad_x [expr {$rm_x + 0.175}]
+rect m1 [expr {$pad_x - 0.17}] 4.8 [expr {$pad_x + 0.17}] 14.2
+rect m2 [expr {$pad_x - 0.2}] 4.8 [expr {$pad_x + 0.2}] 5.2
+via via1 $pad_x 5.0
+via via2 $pad_x 5.0
+rect m1 [expr {$pad_x - 0.17}] 55.1 [expr {$pad_x + 0.17}] 61.2
+via via1 $pad_x 58.0
+rect m2 $pad_x 57.8 -62.8 58.2
+via via1 $pad_x 102.3
+rect m2 [expr {$pad_x - 0.2}] 102.1 [expr {$pad_x + 0.2}] 150.0
+rect m2 [expr {$pad_x - 0.2}] 149.6 -61.6 150.0
+
+# mid-rail MIM: four equal MIMs in a column, plates right, bottom plates on the vss link
+set cmid_side 24.93   ;# four make the 50 um MIM within 0.1%
+set cmid_x -98.0
+set bus_x -69.5
+for {set j 0} {$j < 4} {incr j} {
+    set y [expr {13.0 + 27.0 * $j}]
+    device cap_mim_m3_1 Cmid$j $cmid_x $y 1 w $cmid_side l $cmid_side
+    set yc [expr {$y + ($cmid_side + 0.4) / 2}]
+    rect m4 [expr {$cmid_x + $cmid_side + 0.465}] [expr {$yc - 4.0}] [expr {$bus_x + 0.8}] [expr {$yc + 4.0}]
+    foreach dy {-2.5 0 2.5} {
+        via via4 $bus_x [expr {$yc + $dy}]
+    }
+}
+rect m3 $cmid_x 4.8 [expr {$cmid_x + 6.0}] [expr {13.0 + 27.0 * 3 + $cmid_side + 0.4}]
+rect m5 [expr {$bus_x - 1.0}] 8.2 [expr {$bus_x + 1.0}] [expr {13.0 + 27.0 * 3 + $cmid_side}]
+via via4 $bus_x 9.0
+rect m4 [expr {$bus_x - 2.0}] 8.6 $bus_x 9.4
+via via3 [expr {$bus_x - 1.8}] 9.0
+rect m3 [expr {$bus_x - 2.6}] 8.8 [expr {$bus_x - 1.8}] 9.2
+via via2 [expr {$bus_x - 2.5}] 9.0
+rect m2 [expr {$bus_x - 2.7}] 8.8 -62.8 9.2
+
+#===============================================================================
+# Ports and output
+#===============================================================================
+
+foreach {name layer x1 y1 x2 y2} [list \
+        tp  m5 [expr {$array_right / 2 - 1.0}] [expr {$array_top + 1.0}] [expr {$array_right / 2 + 1.0}] [expr {$array_top + 7.0}] \
+        tn  m5 [expr {$array_right / 2 - 1.0}] -7.0 [expr {$array_right / 2 + 1.0}] -1.0 \
+        vdd m2 -62.0 140.0 -61.6 141.0 \
+        vss m1 [expr {$vss_spine - 0.17}] 100.0 [expr {$vss_spine + 0.17}] 101.0] {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+select top cell
+gds write capbank
+quit -noprompt
