@@ -292,18 +292,33 @@ for {set row 0} {$row < $row_count} {incr row} {
     }
 }
 
-# channel lines and their spine on the left
+# channel lines, each as far as its last unit in the row; vss runs in every row
 set array_right [expr {$columns * $unit_pitch}]
 set array_top   [expr {$row_count * $row_pitch}]
 for {set i 0} {$i < [llength $lines]} {incr i} {
+    set net [lindex $lines $i]
     set spine_x [expr {-2.0 - 0.8 * $i}]
-    rect m1 [expr {$spine_x - 0.17}] 0.4 [expr {$spine_x + 0.17}] \
-        [expr {($row_count - 1) * $row_pitch + 0.6 + 0.7 * $i + 0.2}]
+    set spine_top [expr {3 * $row_pitch + 26.0}]   ;# past the last driver's tracks
     for {set row 0} {$row < $row_count} {incr row} {
         set y [expr {$row * $row_pitch + 0.6 + 0.7 * $i}]
-        rect m2 [expr {$spine_x - 0.2}] [expr {$y - 0.17}] $array_right [expr {$y + 0.17}]
-        via via1 $spine_x $y
+        set end -1
+        if {$net eq "vss"} {
+            set end $columns
+        } elseif {$row > 0 && $row < $row_count - 1} {
+            set bit [lindex [split $net _] 1]
+            set placed [lindex $placement [expr {$row_count - 2 - $row}]]
+            set taps [lsort -integer [lsearch -all -exact $placed $bit]]
+            if {[llength $taps] > 0} {
+                set end [expr {[lindex $taps end] + 2}]
+            }
+        }
+        if {$end > 0} {
+            rect m2 [expr {$spine_x - 0.2}] [expr {$y - 0.17}] [expr {$end * $unit_pitch - 2.0}] [expr {$y + 0.17}]
+            via via1 $spine_x $y
+            set spine_top [expr {max($spine_top, $y + 0.2)}]
+        }
     }
+    rect m1 [expr {$spine_x - 0.17}] 0.4 [expr {$spine_x + 0.17}] $spine_top
 }
 
 # tank lines on metal5: tp collected above the array, tn below
