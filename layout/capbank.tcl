@@ -321,15 +321,18 @@ for {set i 0} {$i < [llength $lines]} {incr i} {
     rect m1 [expr {$spine_x - 0.17}] 0.4 [expr {$spine_x + 0.17}] $spine_top
 }
 
-# tank lines on metal5: tp collected above the array, tn below
-for {set column 1} {$column < $columns - 1} {incr column} {
-    set xu [expr {$column * $unit_pitch}]
-    rect m5 [expr {$xu + 1.0}] [expr {$row_pitch + 20.0}] [expr {$xu + 2.8}] [expr {$array_top + 7.0}]
-    rect m5 [expr {$xu + $unit_pitch - 2.8}] -7.0 [expr {$xu + $unit_pitch - 1.0}] \
-        [expr {($row_count - 1) * $row_pitch}]
+# tank lines on metal5 at the column boundaries, tp and tn in turn so that no tp line
+# runs beside a tn line; tp collected above the array, tn below
+for {set boundary 1} {$boundary < $columns} {incr boundary} {
+    set x [expr {$boundary * $unit_pitch}]
+    set x1 [expr {$boundary > 1 ? $x - 2.8 : $x + 1.0}]
+    set x2 [expr {$boundary < $columns - 1 ? $x + 2.8 : $x - 1.0}]
+    if {$boundary % 2 == 1} {
+        rect m5 $x1 [expr {$row_pitch + 20.0}] $x2 [expr {$array_top + 7.0}]
+    } else {
+        rect m5 $x1 -7.0 $x2 [expr {($row_count - 1) * $row_pitch}]
+    }
 }
-rect m5 0 [expr {$array_top + 1.0}] [expr {$array_right + 28.6}] [expr {$array_top + 7.0}]
-rect m5 0 -7.0 [expr {$array_right + 28.6}] -1.0
 
 # cfix: two floating MIMs, antiparallel between tp and tn
 set cfix_side 17.31   ;# 0.61 pF each: 1.22 pF differential
@@ -344,7 +347,7 @@ foreach {name y plate_net} [list Cfix1 [expr {$array_top - 20.0}] tp Cfix2 2.0 t
         via via4 [expr {$cfix_x - 1.1}] [expr {$yc + $dy}]
     }
     set strip [expr {$cfix_x + $cfix_side + 1.6}]
-    set column [expr {$plate_net eq "tp" ? $strip + 1.7 : $strip + 5.2}]
+    set column [expr {$plate_net eq "tp" ? $strip + 1.7 : $strip + 8.0}]
     rect m4 [expr {$strip - 0.24}] [expr {$y + 0.06}] [expr {$column + 0.6}] [expr {$y + $cfix_h - 0.06}]
     foreach dy {-4.0 0 4.0} {
         via via4 $column [expr {$yc + $dy}]
@@ -355,7 +358,9 @@ rect m5 [expr {$drop_x - 1.0}] [expr {$array_top - 20.0}] [expr {$drop_x + 1.0}]
 rect m5 [expr {$drop_x - 1.0}] -7.0 [expr {$drop_x + 1.0}] [expr {2.0 + $cfix_h}]
 set strip [expr {$cfix_x + $cfix_side + 1.6}]
 rect m5 [expr {$strip + 0.8}] -7.0 [expr {$strip + 2.6}] [expr {$array_top - 20.0 + $cfix_h}]
-rect m5 [expr {$strip + 4.3}] 2.0 [expr {$strip + 6.1}] [expr {$array_top + 7.0}]
+rect m5 [expr {$strip + 7.1}] 2.0 [expr {$strip + 8.9}] [expr {$array_top + 7.0}]
+rect m5 0 [expr {$array_top + 1.0}] [expr {$strip + 8.9}] [expr {$array_top + 7.0}]
+rect m5 0 -7.0 [expr {$strip + 8.9}] -1.0
 
 # drivers, two to an array row so that their tracks miss the channels
 set k 0
