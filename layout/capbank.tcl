@@ -19,15 +19,15 @@ set unit_mim(trim) 11.71   ;# 0.84 of the LSB MIM
 set unit_fet(trim) 10.0    ;# 80 um, same ratio
 set bias_segment   12.61   ;# 16 folds: 199.6 um of res_high_po 0.35
 
-# bits: name, units, unit kind, final-stage fingers
-set bits {
-    b3 8 lsb  4
-    b2 4 lsb  2
-    b1 2 lsb  1
-    b0 1 lsb  1
-    t2 4 trim 2
-    t1 2 trim 1
-    t0 1 trim 1
+# final driver stage fingers: one for every two units, at least one
+set stages {
+    b3 4
+    b2 2
+    b1 1
+    b0 1
+    t2 2
+    t1 1
+    t0 1
 }
 
 # common-centroid placement, top row first; b0 and t0 share the centre, d is a dummy
@@ -104,8 +104,7 @@ proc fet_width {nf} {
     return [expr {$nf == 1 ? 2.11 : 1.67 + 0.48 * $nf}]
 }
 
-# joins the gate pads into a frame whose left side runs x 0.2..0.48; ties the guard ring
-# to a bar on the right side
+# gate pads joined on the left, guard ring tied on the right
 proc fet_frame {x y w nf kind} {
     set first  [expr {$kind eq "pfet" ? 1.095 : 1.05}]
     set gap    [expr {$kind eq "pfet" ? 0.205 : 0.16}]
@@ -174,7 +173,7 @@ proc unit {name column row kind bit} {
             foreach i {1 3 5 7} { via via1 [fet_strip_x $fet_x 8 $i] $by }
         }
     }
-    lassign [fet_frame $fet_x $fet_y $w 8 nfet] gate_x gate_top body_x
+    lassign [fet_frame $fet_x $fet_y $w 8 nfet] gate_x - body_x
     set line_y [expr {$yr + 0.6}]
     rect m1 [expr {$body_x - 0.145}] [expr {$line_y + 0.7 * 14 - 0.2}] [expr {$body_x + 0.145}] \
         [expr {$fet_y + 1.0}]
@@ -245,8 +244,9 @@ proc rise {base x y net} {
     via via2 $x $ty
 }
 
-# device row: kind, name, finger width, fingers, gate, even strips, odd strips, body
-proc driver {bit units stage base} {
+# device row: kind, name, finger width, fingers, gate, even strips, odd strips, body;
+# inverter 2/1 um, final stage 4/2 um a finger, bias selector 1 um
+proc driver {bit stage base} {
     set x -58.0
     set rows [list \
         pfet MP1 2 1 pin vdd bkb vdd \
@@ -364,9 +364,9 @@ rect m5 0 -7.0 [expr {$strip + 8.9}] -1.0
 
 # drivers, two to an array row so that their tracks miss the channels
 set k 0
-foreach {bit units kind stage} $bits {
+foreach {bit stage} $stages {
     set base [expr {($k / 2) * $row_pitch + ($k % 2 == 0 ? 13.0 : 26.0)}]
-    driver $bit $units $stage $base
+    driver $bit $stage $base
     foreach net {vss vdd vmid pin bkb gate bias} {
         set y [track_y $base $net]
         set end -20.0
