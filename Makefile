@@ -1,6 +1,7 @@
 # Isstune: build, main job and tests.
 #   make netlist   xschem leaf cells -> build/xschem/*.spice
 #   make layout    Magic Tcl scripts in layout/ -> build/layout/*.gds
+#   make extracted each drawn block extracted by signoff, fingers merged -> build/merged/*.spice
 #   make run       the main job: bench tune at the typical corner
 #   make test      pytest, then signoff run on each configuration in signoff/, then the open list
 #   make plots     datasheet plots from the last signoff run (needs matplotlib; outside CI)
@@ -15,8 +16,9 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist layout run test pytest signoff pending plots lock clean
+.PHONY: all netlist layout extracted run test pytest signoff pending plots lock clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: netlist
 
@@ -41,9 +43,20 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "layout $*: no GDS written, see build/layout/$*.log"; rm -f $@; exit 1; }
 
+# Magic's extraction gives every finger a device of its own, which triples a transient's
+# time; the whole-macro benches simulate the same netlist with the fingers merged.
+extracted: $(patsubst %,build/merged/%.spice,$(LAYOUTS))
+
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* >build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	@test -s $@ || { echo "extract $*: no netlist written"; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice isstune/netlist.py
+	$(PYTHON) -m isstune.netlist $< $@
+
 # The tune bench takes minutes: its progress is the count of finished points, one file each.
 RUN_DIR := build/signoff/isstune.sim.tune/spec/tune/tt
-run: netlist layout
+run: netlist extracted
 	@signoff sim signoff/isstune.toml tune --corner tt & pid=$$!; \
 	while kill -0 $$pid 2>/dev/null; do \
 	  sleep 15; done_points=$$(ls $(RUN_DIR)/*.txt 2>/dev/null | wc -l); \
@@ -53,7 +66,7 @@ run: netlist layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist extracted
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c || status=1; \
 	done; exit $$status
