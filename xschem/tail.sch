@@ -144,3 +144,12 @@ C {devices/lab_pin.sym} -300 -70 0 0 {name=l146 lab=vss}
 T {RE / CE: 100 kOhm and 0.2 pF, 20 ns on en before the en inverter. A fast en edge
 kicks the inverter's output above vdd through its gate-drain capacitance before it
 turns; the slow edge keeps enb within the rails. It delays the start by about 15 ns.} -400 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=MPL L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 -530 0 0 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 1480 -500 0 0 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 1520 -470 0 0 {name=l149 lab=top}
+C {devices/lab_pin.sym} 1520 -500 0 0 {name=l150 lab=vdd}
+T {MPL: a 20 um long PMOS, about 1.5 uA from vdd into top. With en = 0 it holds top
+one threshold above ground instead of at 0 V, so the tail gates' fall at enable, which
+couples down into top through the legs' gate-drain capacitance, cannot take top below
+ground and stretch the legs' |Vds| past vdd.} 1540 -600 0 0 0.2 0.2 {}
