@@ -102,43 +102,35 @@ foreach side {-1 1} gate {gp gn} tank {tp tn} array {C1 C2} {
         pfet $name 11 0.5 $fingers
         place $name [expr {$side * -$cx}] 0
 
-        # source and drain strips to met2
+        # source and drain strips to the vtune bar
         for {set j 0} {$j <= $fingers} {incr j} {
             set x [expr {$cx + ($j - $fingers / 2) * $pitch}]
-            mrect $side metal1 [expr {$x - 0.145}] -5.5 [expr {$x + 0.145}] 5.5
-            mrect $side via1 [expr {$x - 0.13}] -5.4 [expr {$x + 0.13}] 5.4
-            mrect $side metal2 [expr {$x - 0.145}] -5.47 [expr {$x + 0.145}] 5.47
-            foreach y {-3.5 0 3.5} {
-                mrect $side via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            }
+            mrect $side metal1 [expr {$x - 0.145}] -0.3 [expr {$x + 0.145}] 0.3
+            mrect $side via1 [expr {$x - 0.13}] -0.13 [expr {$x + 0.13}] 0.13
         }
 
-        # gate bars, top and bottom
+        # gate bars, top and bottom, stacked up to met4
         foreach s {1 -1} {
             set y1 [expr {$s * 5.705}]
-            set y2 [expr {$s * 6.005}]
-            mrect $side metal1 [expr {$cx - 4.575}] [expr {min($y1, $y2)}] [expr {$cx + 4.575}] [expr {max($y1, $y2)}]
-            set y1 [expr {$s * 5.725}]
-            set y2 [expr {$s * 5.985}]
-            mrect $side via1 [expr {$cx - 4.45}] [expr {min($y1, $y2)}] [expr {$cx + 4.45}] [expr {max($y1, $y2)}]
+            set y2 [expr {$s * 6.105}]
+            set lo [expr {min($y1, $y2)}]
+            set hi [expr {max($y1, $y2)}]
+            foreach layer {metal1 metal2 metal3 metal4} {
+                mrect $side $layer [expr {$cx - 4.575}] $lo [expr {$cx + 4.575}] $hi
+            }
+            mrect $side via1 [expr {$cx - 4.45}] [expr {$lo + 0.07}] [expr {$cx + 4.45}] [expr {$hi - 0.07}]
+            mrect $side via2 [expr {$cx - 4.45}] [expr {$lo + 0.06}] [expr {$cx + 4.45}] [expr {$hi - 0.06}]
+            mrect $side via3 [expr {$cx - 4.45}] [expr {$lo + 0.04}] [expr {$cx + 4.45}] [expr {$hi - 0.04}]
         }
 
-        # gate up to the array's top plates
-        mrect $side via2 [expr {$cx - 1.0}] 5.8 [expr {$cx + 1.0}] 6.6
-        mrect $side metal3 [expr {$cx - 1.1}] 5.75 [expr {$cx + 1.1}] 6.65
-        mrect $side via3 [expr {$cx - 0.9}] 5.85 [expr {$cx + 0.9}] 6.55
-        mrect $side metal4 [expr {$cx - 1.1}] 5.75 [expr {$cx + 1.1}] 10.5
+        # gate strap on met4 from the bottom bar to the array, clear of the vtune bar
+        mrect $side metal4 [expr {$cx - 0.25}] -6.105 [expr {$cx + 0.25}] 10.5
 
-        # outer guard ring side to vdd, and the gate link across it
+        # outer guard ring side down to the vdd bus
         set rx [expr {$cx - $ring}]
         mrect $side mcon [expr {$rx - 0.085}] -6.0 [expr {$rx + 0.085}] 6.0
-        mrect $side metal1 [expr {$rx - 0.115}] -6.445 [expr {$rx + 0.115}] 6.445
-        mrect $side metal2 [expr {$rx - 0.15}] -6.8 [expr {$rx + 0.15}] 6.8
+        mrect $side metal1 [expr {$rx - 0.115}] -7.6 [expr {$rx + 0.115}] 6.445
     }
-
-    # gate buses on met2
-    mrect $side metal2 -53.25 5.69 -0.5 6.8
-    mrect $side metal2 -53.25 -6.8 -0.5 -5.69
 
     # top plates to the gate bar, bottom plates to the tank bar
     set ax [expr {-$array_x}]
@@ -156,16 +148,13 @@ foreach side {-1 1} gate {gp gn} tank {tp tn} array {C1 C2} {
 
 # shared centre ring to vdd
 rect mcon -0.085 -6.0 0.085 6.0
-rect metal1 -0.115 -6.445 0.115 6.445
+rect metal1 -0.115 -7.6 0.115 6.445
 
-# ring tops and bottoms, vdd bus below the row
-rect metal1 -53.215 6.215 53.215 6.445
-rect metal1 -53.215 -7.6 53.215 -6.215
+# vdd bus below the row, clear of the bottom gate bars
+rect metal1 -53.215 -7.6 53.215 -6.6
 
-# vtune bars across both halves
-foreach y {-3.5 0 3.5} {
-    rect metal3 -53.2 [expr {$y - 0.5}] 53.2 [expr {$y + 0.5}]
-}
+# vtune bar across both halves
+rect metal2 -53.2 -0.25 53.2 0.25
 
 #================================================================================
 # Bias resistors
@@ -208,7 +197,7 @@ foreach {a b end} {R1a R1b bottom R2a R2b bottom R3a R3b bottom R3c R3d bottom R
         [expr {max($column_x($a), $column_x($b)) + 0.16}] [expr {$y0 + 1.915}]
 }
 
-# gp and gn feeds up to the bottom gate buses
+# gp and gn feeds up to the bottom gate bars of M1 and M6
 set y0 [expr {$top(R1a) + 1.9}]
 rect metal2 [expr {$column_x(R1a) - 0.16}] $y0 [expr {$column_x(R1a) + 0.16}] -6.0
 rect metal2 [expr {$column_x(R2a) - 0.16}] $y0 [expr {$column_x(R2a) + 0.16}] -6.0
@@ -236,7 +225,7 @@ rect via1 [expr {$x - 0.13}] [expr {$bottom(R4) - 3.5}] [expr {$x + 0.13}] [expr
 
 pin tp    metal5 -80.0 91.3 -70.0 93.3 1
 pin tn    metal5 70.0 91.3 80.0 93.3 2
-pin vtune metal3 -2.0 -0.4 2.0 0.4 3
+pin vtune metal2 -2.0 -0.2 2.0 0.2 3
 pin vdd   metal1 -20.0 -7.5 -10.0 -6.7 4
 pin vss   metal1 -5.0 -65.8 15.0 -64.7 5
 
