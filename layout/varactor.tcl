@@ -102,28 +102,33 @@ foreach side {-1 1} gate {gp gn} tank {tp tn} array {C1 C2} {
         pfet $name 11 0.5 $fingers
         place $name [expr {$side * -$cx}] 0
 
-        # source and drain strips to the vtune bar
+        # Source and drain meet one met2 vtune bar at the row centre. Strips and
+        # bars over the whole finger added fixed capacitance to the gate node.
         for {set j 0} {$j <= $fingers} {incr j} {
             set x [expr {$cx + ($j - $fingers / 2) * $pitch}]
             mrect $side metal1 [expr {$x - 0.145}] -0.3 [expr {$x + 0.145}] 0.3
             mrect $side via1 [expr {$x - 0.13}] -0.13 [expr {$x + 0.13}] 0.13
         }
 
-        # gate bars, top and bottom, stacked up to met4
+        # gate bars, top and bottom, on met1 and met2
         foreach s {1 -1} {
             set y1 [expr {$s * 5.705}]
             set y2 [expr {$s * 6.105}]
             set lo [expr {min($y1, $y2)}]
             set hi [expr {max($y1, $y2)}]
-            foreach layer {metal1 metal2 metal3 metal4} {
-                mrect $side $layer [expr {$cx - 4.575}] $lo [expr {$cx + 4.575}] $hi
-            }
-            mrect $side via1 [expr {$cx - 4.45}] [expr {$lo + 0.07}] [expr {$cx + 4.45}] [expr {$hi - 0.07}]
-            mrect $side via2 [expr {$cx - 4.45}] [expr {$lo + 0.06}] [expr {$cx + 4.45}] [expr {$hi - 0.06}]
-            mrect $side via3 [expr {$cx - 4.45}] [expr {$lo + 0.04}] [expr {$cx + 4.45}] [expr {$hi - 0.04}]
+            mrect $side metal1 [expr {$cx - 4.575}] $lo [expr {$cx + 4.575}] $hi
+            mrect $side via1   [expr {$cx - 4.45}]  [expr {$lo + 0.07}] [expr {$cx + 4.45}] [expr {$hi - 0.07}]
+            mrect $side metal2 [expr {$cx - 4.575}] $lo [expr {$cx + 4.575}] $hi
+
+            # Stack to met4 only at the bar centre. Full-length met3 and met4 bars
+            # add about 8 fF to each gate node, mostly to the substrate.
+            mrect $side via2   [expr {$cx - 1.0}] [expr {$lo + 0.06}] [expr {$cx + 1.0}] [expr {$hi - 0.06}]
+            mrect $side metal3 [expr {$cx - 1.1}] $lo [expr {$cx + 1.1}] $hi
+            mrect $side via3   [expr {$cx - 1.0}] [expr {$lo + 0.04}] [expr {$cx + 1.0}] [expr {$hi - 0.04}]
+            mrect $side metal4 [expr {$cx - 1.1}] $lo [expr {$cx + 1.1}] $hi
         }
 
-        # gate strap on met4 from the bottom bar to the array, clear of the vtune bar
+        # gate strap on met4, bottom bar to the array
         mrect $side metal4 [expr {$cx - 0.25}] -6.105 [expr {$cx + 0.25}] 10.5
 
         # outer guard ring side down to the vdd bus
@@ -151,7 +156,7 @@ rect mcon -0.085 -6.0 0.085 6.0
 rect metal1 -0.115 -7.6 0.115 6.445
 
 # vdd bus below the row, clear of the bottom gate bars
-rect metal1 -53.215 -7.6 53.215 -6.6
+rect metal1 -53.215 -7.6 53.215 -7.0
 
 # vtune bar across both halves
 rect metal2 -53.2 -0.25 53.2 0.25
@@ -226,7 +231,7 @@ rect via1 [expr {$x - 0.13}] [expr {$bottom(R4) - 3.5}] [expr {$x + 0.13}] [expr
 pin tp    metal5 -80.0 91.3 -70.0 93.3 1
 pin tn    metal5 70.0 91.3 80.0 93.3 2
 pin vtune metal2 -2.0 -0.2 2.0 0.2 3
-pin vdd   metal1 -20.0 -7.5 -10.0 -6.7 4
+pin vdd   metal1 -20.0 -7.5 -10.0 -7.1 4
 pin vss   metal1 -5.0 -65.8 15.0 -64.7 5
 
 #================================================================================
