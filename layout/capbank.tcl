@@ -11,11 +11,12 @@ set row_pitch     40.5     ;# channel, resistor row and MIM row
 set mim_center    32.1     ;# MIM row centre above the row base
 set res_base      11.5     ;# resistor row above the row base
 set link_y        12.5     ;# switch nodes meet their resistors here
+set mim_inset     1.7      ;# MIM edge from the slot edge: capm 1.34 um clear of the spine
 
 # unit kinds: MIM side, switch finger width (8 fingers)
-set unit_mim(lsb)  12.8    ;# 0.34 pF: LSB step 0.143 pF
+set unit_mim(lsb)  13.1    ;# 0.35 pF: LSB step 0.143 pF as extracted
 set unit_fet(lsb)  11.75   ;# 94 um: Ron about 10 Ohm
-set unit_mim(trim) 11.71   ;# 0.84 of the LSB MIM
+set unit_mim(trim) 12.0    ;# 0.84 of the LSB MIM
 set unit_fet(trim) 10.0    ;# 80 um, same ratio
 set bias_segment   12.61   ;# 16 folds: 199.6 um of res_high_po 0.35
 
@@ -74,8 +75,8 @@ proc via {type x y} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# kit device from its generator, lower left of its bounding box at x y
-proc device {kind name x y flip args} {
+# kit device from its generator, turned by a Magic command, lower left of its bounding box at x y
+proc device {kind name x y turn args} {
     set parameters [sky130::sky130_fd_pr__${kind}_defaults]
     foreach {key value} $args {
         dict set parameters $key $value
@@ -83,8 +84,8 @@ proc device {kind name x y flip args} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$kind $name {*}$parameters
     select cell $name
-    if {$flip} {
-        sideways
+    if {$turn ne ""} {
+        $turn
     }
     move to [um $x] [um $y]
     select clear
@@ -129,7 +130,7 @@ proc fet_frame {x y w nf kind} {
 #===============================================================================
 
 proc unit {name column row kind bit} {
-    global unit_pitch row_pitch mim_center res_base link_y unit_mim unit_fet bias_segment lines
+    global unit_pitch row_pitch mim_center mim_inset res_base link_y unit_mim unit_fet bias_segment lines
     set xu   [expr {$column * $unit_pitch}]
     set yr   [expr {$row * $row_pitch}]
     set yc   [expr {$yr + $mim_center}]
@@ -143,14 +144,14 @@ proc unit {name column row kind bit} {
     set right [expr {$xu + $unit_pitch}]
 
     # MIMs, top plates facing the switch
-    device cap_mim_m3_1 ${name}_cp [expr {$xu + 2.0}] $mim_y 1 w $side l $side
-    device cap_mim_m3_1 ${name}_cn [expr {$right - 2.0 - $mim_w}] $mim_y 0 w $side l $side
-    device nfet_01v8 ${name}_m $fet_x $fet_y 0 w $w nf 8 l 0.15
+    device cap_mim_m3_1 ${name}_cp [expr {$xu + $mim_inset}] $mim_y sideways w $side l $side
+    device cap_mim_m3_1 ${name}_cn [expr {$right - $mim_inset - $mim_w}] $mim_y {} w $side l $side
+    device nfet_01v8 ${name}_m $fet_x $fet_y {} w $w nf 8 l 0.15
 
     # top plates down to the switch nodes
     foreach {plate island spine} [list \
-            [expr {$xu + $side + 3.465}] [expr {$xu + 17.9}] [expr {$xu + 18.3}] \
-            [expr {$right - $side - 3.465}] [expr {$right - 17.9}] [expr {$right - 18.3}]] {
+            [expr {$xu + $mim_inset + $side + 1.465}] [expr {$xu + 17.9}] [expr {$xu + 18.3}] \
+            [expr {$right - $mim_inset - $side - 1.465}] [expr {$right - 17.9}] [expr {$right - 18.3}]] {
         rect m4 [expr {$plate + ($plate < $island ? -1.0 : 1.0)}] [expr {$yc - 0.8}] \
             [expr {$spine + ($plate < $island ? 0.4 : -0.4)}] [expr {$yc + 0.8}]
         rect m3 [expr {$spine - 0.4}] [expr {$yc - 1.0}] [expr {$spine + 0.4}] [expr {$yc + 1.0}]
@@ -181,8 +182,8 @@ proc unit {name column row kind bit} {
 
     if {$bit eq "d"} {
         # dummy: plates, switch nodes and gate tied to vss
-        rect m3 [expr {$xu + $side + 3.7}] [expr {$yc - 1.0}] [expr {$xu + 18.1}] [expr {$yc + 1.0}]
-        rect m3 [expr {$right - 18.1}] [expr {$yc - 1.0}] [expr {$right - $side - 3.7}] [expr {$yc + 1.0}]
+        rect m3 [expr {$xu + $mim_inset + $side + 1.7}] [expr {$yc - 1.0}] [expr {$xu + 18.1}] [expr {$yc + 1.0}]
+        rect m3 [expr {$right - 18.1}] [expr {$yc - 1.0}] [expr {$right - $mim_inset - $side - 1.7}] [expr {$yc + 1.0}]
         rect m2 [expr {$xu + 17.9}] [expr {$yr + $link_y - 0.25}] [expr {$right - 17.9}] \
             [expr {$yr + $link_y + 0.25}]
         rect m1 [expr {$gate_x - 0.14}] [expr {$yr + $link_y - 0.2}] [expr {$gate_x + 0.14}] \
@@ -194,8 +195,8 @@ proc unit {name column row kind bit} {
 
     # bias resistors, pads at the bottom: vb outside, switch node inside
     set res_y [expr {$yr + $res_base}]
-    device res_high_po_0p35 ${name}_ra [expr {$xu + 2.0}] $res_y 0 l $bias_segment nx 16 snake 1 guard 0
-    device res_high_po_0p35 ${name}_rb [expr {$right - 14.8}] $res_y 0 l $bias_segment nx 16 snake 1 guard 0
+    device res_high_po_0p35 ${name}_ra [expr {$xu + 2.0}] $res_y {} l $bias_segment nx 16 snake 1 guard 0
+    device res_high_po_0p35 ${name}_rb [expr {$right - 14.8}] $res_y {} l $bias_segment nx 16 snake 1 guard 0
     set link [expr {$yr + $link_y}]
     foreach {pad spine} [list [expr {$xu + 14.625}] [expr {$xu + 18.3}] \
                               [expr {$right - 14.625}] [expr {$right - 18.3}]] {
@@ -228,12 +229,12 @@ proc unit {name column row kind bit} {
 # Driver of one bit: two inverters and the bias selector
 #===============================================================================
 
-# tracks above the devices, bottom up
-set tracks {vss vdd vmid pin bkb gate bias}
+# tracks above the devices, bottom up; drv is the final stage's output, gate the switch gates
+set tracks {vss vdd vmid vlow pin bkb drv gate bias}
 
 proc track_y {base net} {
     global tracks
-    return [expr {$base + 7.2 + 0.8 * [lsearch $tracks $net]}]
+    return [expr {$base + 7.2 + 0.75 * [lsearch $tracks $net]}]
 }
 
 # a terminal rises on metal2 to its track
@@ -250,13 +251,13 @@ proc driver {bit stage base} {
     set x -58.0
     set rows [list \
         pfet MP1 2 1 pin vdd bkb vdd \
-        pfet MP2 4 $stage bkb vdd gate vdd \
+        pfet MP2 4 $stage bkb vdd drv vdd \
         nfet MN1 1 1 pin vss bkb vss \
-        nfet MN2 2 $stage bkb vss gate vss \
-        nfet MNP 1 1 gate vss bias vss \
+        nfet MN2 2 $stage bkb vss drv vss \
+        nfet MNP 1 1 drv vlow bias vss \
         nfet MNM 1 1 bkb vmid bias vss]
     foreach {kind name w nf gate even odd body} $rows {
-        device ${kind}_01v8 ${name}$bit $x $base 0 w $w nf $nf l 0.15
+        device ${kind}_01v8 ${name}$bit $x $base {} w $w nf $nf l 0.15
         lassign [fet_frame $x $base $w $nf $kind] gate_x gate_y body_x body_y strip_y
         rise $base $gate_x $gate_y $gate
         rise $base $body_x $body_y $body
@@ -298,7 +299,7 @@ set array_top   [expr {$row_count * $row_pitch}]
 for {set i 0} {$i < [llength $lines]} {incr i} {
     set net [lindex $lines $i]
     set spine_x [expr {-2.0 - 0.8 * $i}]
-    set spine_top [expr {3 * $row_pitch + 26.0}]   ;# past the last driver's tracks
+    set spine_top [expr {3 * $row_pitch + 28.0}]   ;# past the last driver's tracks
     for {set row 0} {$row < $row_count} {incr row} {
         set y [expr {$row * $row_pitch + 0.6 + 0.7 * $i}]
         set end -1
@@ -340,7 +341,7 @@ set cfix_x [expr {$array_right + 4.0}]
 set cfix_w [expr {$cfix_side + 1.86}]
 set cfix_h [expr {$cfix_side + 0.4}]
 foreach {name y plate_net} [list Cfix1 [expr {$array_top - 20.0}] tp Cfix2 2.0 tn] {
-    device cap_mim_m3_1 $name $cfix_x $y 0 w $cfix_side l $cfix_side
+    device cap_mim_m3_1 $name $cfix_x $y {} w $cfix_side l $cfix_side
     set yc [expr {$y + $cfix_h / 2}]
     rect m4 [expr {$cfix_x - 2.2}] [expr {$yc - 4.0}] [expr {$cfix_x + 1.0}] [expr {$yc + 4.0}]
     foreach dy {-2.5 0 2.5} {
@@ -362,38 +363,64 @@ rect m5 [expr {$strip + 7.1}] 2.0 [expr {$strip + 8.9}] [expr {$array_top + 7.0}
 rect m5 0 [expr {$array_top + 1.0}] [expr {$strip + 8.9}] [expr {$array_top + 7.0}]
 rect m5 0 -7.0 [expr {$strip + 8.9}] -1.0
 
-# drivers, two to an array row so that their tracks miss the channels
+# drivers, two to an array row so that their tracks miss the channels; past the
+# drivers, vss, gate and bias drop to metal2 under the Cd column to reach the spines
+set track_end  -35.0
+set turn_x     -30.5
+set rg_x       -33.5
+set rg_fold    11.56   ;# two folds: L 19.1 as extracted, 20 kOhm gate isolation
+set cd_x       -28.8
+set cd_side    16.0    ;# 0.55 pF on each driver output
+set cd_w       [expr {$cd_side + 1.86}]
+set cd_h       [expr {$cd_side + 0.4}]
+set cd_via_x   [expr {$cd_x + $cd_w - 1.08}]
 set k 0
 foreach {bit stage} $stages {
     set base [expr {($k / 2) * $row_pitch + ($k % 2 == 0 ? 13.0 : 26.0)}]
     driver $bit $stage $base
-    foreach net {vss vdd vmid pin bkb gate bias} {
+    foreach net $tracks {
         set y [track_y $base $net]
-        set end -20.0
-        switch $net {
-            vss  { set end [expr {-2.0 - 0.8 * [lsearch $lines vss]}] }
-            gate { set end [expr {-2.0 - 0.8 * [lsearch $lines g_$bit]}] }
-            bias { set end [expr {-2.0 - 0.8 * [lsearch $lines vb_$bit]}] }
-        }
+        set end [expr {$net in {vss drv gate bias} ? $turn_x : $track_end}]
         rect m3 -64.0 [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
-        if {$end > -20.0} {
-            rect m2 [expr {$end - 0.2}] [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.2}]
-            via via1 $end $y
-            via via2 $end $y
-        }
+    }
+    foreach {net line} [list vss vss gate g_$bit bias vb_$bit] {
+        set y [track_y $base $net]
+        set spine [expr {-2.0 - 0.8 * [lsearch $lines $line]}]
+        set far [expr {$net eq "vss" ? $cd_via_x : $spine}]
+        via via2 $turn_x $y
+        rect m2 [expr {$turn_x - 0.2}] [expr {$y - 0.2}] [expr {$far + 0.2}] [expr {$y + 0.2}]
+        via via1 $spine $y
     }
     via via2 -61.8 [track_y $base vdd]
     via via2 -63.0 [track_y $base vmid]
+    via via2 -60.6 [track_y $base vlow]
     box values [um -64.0] [um [expr {[track_y $base pin] - 0.2}]] [um -63.6] [um [expr {[track_y $base pin] + 0.2}]]
     label $bit c m3
     port make
+
+    # Rg: folded in two, turned so that both ends face the tracks
+    device res_high_po_0p35 Rg$bit [expr {$rg_x - 0.59}] [expr {$base + 7.58 - $rg_fold}] upsidedown \
+        l $rg_fold nx 2 snake 1 guard 0
+    foreach {dx net} {-0.415 drv 0.415 gate} {
+        via mcon [expr {$rg_x + $dx}] [expr {$base + 6.5}]
+        rise $base [expr {$rg_x + $dx}] [expr {$base + 6.5}] $net
+    }
+
+    # Cd: top plate strapped on metal4 to drv, bottom plate onto the vss line below it
+    set cd_y [expr {$base + ($k % 2 == 0 ? 9.0 : 14.0) - $cd_h / 2}]
+    device cap_mim_m3_1 Cd$bit $cd_x $cd_y {} w $cd_side l $cd_side
+    set y [track_y $base drv]
+    via via3 $turn_x $y
+    rect m4 [expr {$turn_x - 0.22}] [expr {$y - 0.3}] [expr {$cd_x + 2.0}] [expr {$y + 0.3}]
+    via via2 $cd_via_x [track_y $base vss]
     incr k
 }
 
-# supply and mid-rail verticals beside the drivers
+# supply, mid-rail and vlow verticals beside the drivers
 set top_base [expr {3 * $row_pitch + 13.0}]
 rect m2 -62.0 [expr {[track_y 13.0 vdd] - 0.2}] -61.6 150.0
 rect m2 -63.2 9.0 -62.8 [expr {[track_y $top_base vmid] + 0.2}]
+rect m2 -60.8 18.9 -60.4 [expr {[track_y $top_base vlow] + 0.2}]
 
 # vss link under the drivers, from the mid-rail parts to the spine
 set vss_spine [expr {-2.0 - 0.8 * [lsearch $lines vss]}]
@@ -402,20 +429,29 @@ rect m2 [expr {$vss_spine - 0.2}] 4.8 [expr {$vss_spine + 0.2}] 5.2
 via via1 $vss_spine 5.0
 via via2 $vss_spine 5.0
 
-# mid-rail divider: Rm2 to vss below, Rm1 to vdd above; straight resistors come with their metal1
+# mid-rail divider, bottom up: Rl to vss, Rm2 to vmid, Rm1 to vdd; straight resistors come with their metal1
 set rm_x -66.5
-device res_high_po_0p35 Rm2 $rm_x 13.0 0 l 39.15 guard 0   ;# 40 kOhm each, 22 uA
-device res_high_po_0p35 Rm1 $rm_x 60.0 0 l 39.15 guard 0
+device res_high_po_0p35 Rl  $rm_x 13.0 {} l 3.05 guard 0    ;# 4 kOhm: vlow at vdd/20
+device res_high_po_0p35 Rm2 $rm_x 21.5 {} l 35.1 guard 0    ;# 36 kOhm: vmid at vdd/2
+device res_high_po_0p35 Rm1 $rm_x 62.2 {} l 39.15 guard 0   ;# 40 kOhm, 22 uA
 set pad_x [expr {$rm_x + 0.175}]
 rect m1 [expr {$pad_x - 0.17}] 4.8 [expr {$pad_x + 0.17}] 14.2
 rect m2 [expr {$pad_x - 0.2}] 4.8 [expr {$pad_x + 0.2}] 5.2
 via via1 $pad_x 5.0
 via via2 $pad_x 5.0
-rect m1 [expr {$pad_x - 0.17}] 55.1 [expr {$pad_x + 0.17}] 61.2
-via via1 $pad_x 58.0
-rect m2 $pad_x 57.8 -62.8 58.2
-via via1 $pad_x 102.3
-rect m2 [expr {$pad_x - 0.2}] 102.1 [expr {$pad_x + 0.2}] 150.0
+
+# vlow across to its vertical on metal3, under the first driver's tracks
+rect m1 [expr {$pad_x - 0.17}] 18.2 [expr {$pad_x + 0.17}] 23.0
+via via1 $pad_x 19.0
+via via2 $pad_x 19.0
+rect m3 [expr {$pad_x - 0.17}] 18.8 -60.4 19.2
+via via2 -60.6 19.0
+
+rect m1 [expr {$pad_x - 0.17}] 59.0 [expr {$pad_x + 0.17}] 63.5
+via via1 $pad_x 61.3
+rect m2 $pad_x 61.1 -62.8 61.5
+via via1 $pad_x 104.4
+rect m2 [expr {$pad_x - 0.2}] 104.2 [expr {$pad_x + 0.2}] 150.0
 rect m2 [expr {$pad_x - 0.2}] 149.6 -61.6 150.0
 
 # mid-rail MIM: four equal MIMs in a column, plates right, bottom plates on the vss link
@@ -424,7 +460,7 @@ set cmid_x -98.0
 set bus_x -69.5
 for {set j 0} {$j < 4} {incr j} {
     set y [expr {13.0 + 27.0 * $j}]
-    device cap_mim_m3_1 Cmid$j $cmid_x $y 1 w $cmid_side l $cmid_side
+    device cap_mim_m3_1 Cmid$j $cmid_x $y sideways w $cmid_side l $cmid_side
     set yc [expr {$y + ($cmid_side + 0.4) / 2}]
     rect m4 [expr {$cmid_x + $cmid_side + 0.465}] [expr {$yc - 4.0}] [expr {$bus_x + 0.8}] [expr {$yc + 4.0}]
     foreach dy {-2.5 0 2.5} {
