@@ -398,9 +398,15 @@ foreach {bit stage} $stages {
     label $bit c m3
     port make
 
-    # Rg: folded in two, turned so that both ends face the tracks
-    device res_high_po_0p35 Rg$bit [expr {$rg_x - 0.59}] [expr {$base + 7.58 - $rg_fold}] upsidedown \
-        l $rg_fold nx 2 snake 1 guard 0
+    # Rg: folded in two, both ends just under the tracks; the first of a pair hangs
+    # down and the second stands up, so that their rpm stays 0.84 um apart
+    if {$k % 2 == 0} {
+        device res_high_po_0p35 Rg$bit [expr {$rg_x - 0.59}] [expr {$base + 7.58 - $rg_fold}] upsidedown \
+            l $rg_fold nx 2 snake 1 guard 0
+    } else {
+        device res_high_po_0p35 Rg$bit [expr {$rg_x - 0.59}] [expr {$base + 5.42}] {} \
+            l $rg_fold nx 2 snake 1 guard 0
+    }
     foreach {dx net} {-0.415 drv 0.415 gate} {
         via mcon [expr {$rg_x + $dx}] [expr {$base + 6.5}]
         rise $base [expr {$rg_x + $dx}] [expr {$base + 6.5}] $net
