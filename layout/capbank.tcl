@@ -368,7 +368,7 @@ rect m5 0 -7.0 [expr {$strip + 8.9}] -1.0
 set track_end  -35.0
 set turn_x     -30.5
 set rg_x       -33.5
-set rg_fold    11.56   ;# two folds: L 19.1 as extracted, 20 kOhm gate isolation
+set rg_fold    11.56   ;# 20 kOhm gate isolation: two folds lose 4.03 um, L 19.09 as extracted
 set cd_x       -28.8
 set cd_side    16.0    ;# 0.55 pF on each driver output
 set cd_w       [expr {$cd_side + 1.86}]
@@ -398,8 +398,9 @@ foreach {bit stage} $stages {
     label $bit c m3
     port make
 
-    # Rg: folded in two, both ends just under the tracks; the first of a pair hangs
-    # down and the second stands up, so that their rpm stays 0.84 um apart
+    # Rg: folded in two, both ends just under the tracks. Magic writes an rpm piece
+    # about 0.8 um past the end where the contacts land, so the first of a pair hangs
+    # down and the second stands up to keep the 0.84 um rpm spacing.
     if {$k % 2 == 0} {
         device res_high_po_0p35 Rg$bit [expr {$rg_x - 0.59}] [expr {$base + 7.58 - $rg_fold}] upsidedown \
             l $rg_fold nx 2 snake 1 guard 0
