@@ -121,7 +121,7 @@ res('Rm2', -300, -550, 'vmid', 'vlow', R_MID_LOW_L)
 res('Rl', -300, -450, 'vlow', 'vss', R_LOW_L)
 for i in range(VMID_DECAP_COUNT):
     mim(f'Cmid{i + 1}', -200 + 60 * i, -600, 'vmid', 'vss', VMID_DECAP_UM)
-text(-160, -660, f'vmid = vdd/2 from two {R_MID_L} um res_high_po (40 kOhm each, 22 uA),\n'
+text(-160, -660, f'vmid = vdd/2 from {R_MID_L} um of res_high_po above it and {R_MID_LOW_L} + {R_LOW_L} um below (40 kOhm a side, 22 uA),\n'
      f'held by {VMID_DECAP_COUNT} x {VMID_DECAP_UM} um MIMs ({VMID_DECAP_COUNT * mim_pf(VMID_DECAP_UM):.2f} pF) so that switching the MSB off does not\n'
      'pull it down: the off switches sit at mid-rail, no junction forward-biases\n'
      'on a 0.7 V peak swing and |Vgd| stays under 1.98 V at ff_cold.\n'
