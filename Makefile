@@ -3,6 +3,7 @@
 #   make layout    Magic Tcl scripts in layout/ -> build/layout/*.gds
 #   make extracted each drawn block extracted by signoff, fingers merged -> build/merged/*.spice
 #   make run       the main job: bench tune at the typical corner
+#   make crossings every bench of signoff/crossings.toml at every crossing (outside CI)
 #   make test      pytest, then signoff run on each configuration in signoff/, then the open list
 #   make plots     datasheet plots from the last signoff run (needs matplotlib; outside CI)
 #   make lock      copy the specification's locked files into the project (outside CI)
@@ -16,17 +17,13 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist layout extracted run test pytest signoff pending plots lock clean
+.PHONY: all netlist layout extracted crossings run test pytest signoff pending plots lock clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: netlist
 
-netlist: $(NETLISTS) build/stress/measure.inc
-
-# The start-up deck's device-stress lines, typed out from the netlists.
-build/stress/measure.inc: $(NETLISTS) benches/vcosim.py spice/isstune.spice spice/inductors.spice
-	$(PYTHON) benches/vcosim.py includes build/stress
+netlist: $(NETLISTS)
 
 # One xschem process a cell; undo_type memory lets several start together.
 build/xschem/%.spice: xschem/%.sch
@@ -62,6 +59,17 @@ run: netlist extracted
 	  sleep 15; done_points=$$(ls $(RUN_DIR)/*.txt 2>/dev/null | wc -l); \
 	  echo "tune tt: $$done_points of $$(cat $(RUN_DIR)/points_total 2>/dev/null || echo '?') points"; \
 	done; wait $$pid
+
+# One bench at a time: two runs of one bench in one tree share a folder.
+CROSSINGS := $(shell sed -n 's/^name *= *"\([a-z_]*\)" *\#*.*/\1/p' signoff/crossings.toml | head -6)
+CROSS_BENCHES := core_gm ratio ron capbank_lsb tune
+crossings: netlist extracted
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corner >build/crossings/$$bench.$$corner.txt 2>&1; \
+	  grep -E '^row |^$$bench ' build/crossings/$$bench.$$corner.txt || echo "   no figures: see build/crossings/$$bench.$$corner.txt"; \
+	done; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 * Isstune band and MSB switching: settling of the frequency after band 0 -> 1 and b3 0 -> 1
-* Hand-written. Code 0 (b3 low), trim code 2, vtune 0.9 V; the oscillator runs from an
+* Hand-written. Code 0 (b3 low), trim code 4 (nominal), vtune 0.9 V; the oscillator runs from an
 * initial differential condition near its settled swing. At 100 ns one control input
 * steps through 1 kOhm with a 50 ps edge: in the first transient band (0 -> 1, low to high
 * band), in the second b3 (code 0 -> 8, low band). Each runs 700 ns. The post script
@@ -32,9 +32,9 @@ vb1 b1_s 0 0
 rb1 b1_s b1 1k
 vb0 b0_s 0 0
 rb0 b0_s b0 1k
-vt2 t2_s 0 0
+vt2 t2_s 0 {vdd}
 rt2 t2_s t2 1k
-vt1 t1_s 0 {vdd}
+vt1 t1_s 0 0
 rt1 t1_s t1 1k
 vt0 t0_s 0 0
 rt0 t0_s t0 1k

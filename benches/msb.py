@@ -1,7 +1,7 @@
 """Bench msb: overlap at the MSB transitions of both bands under mismatch (signoff command
 bench, typical corner, one fixed-seed mismatch sample a run).
 
-Codes 7 and 8 in both bands at vtune 0.3 and 1.5 V, trim code 2: overlap_mhz is the
+Codes 7 and 8 in both bands at vtune 0.3 and 1.5 V, trim code 4 (nominal): overlap_mhz is the
 smaller of the two bands' overlaps of code 7's and code 8's tuning ranges. The sample's
 mismatch comes with the header that signoff writes for the seed.
 """
@@ -15,7 +15,7 @@ import vcosim  # noqa: E402
 from vcosim import Point  # noqa: E402
 from isstune import measure  # noqa: E402
 
-TRIM = 2
+TRIM = 4                       # the nominal trim code
 
 
 def main():

@@ -26,7 +26,7 @@ ren en_s en 1k
 .param bandv=0 vtunev=0.9
 vband band_s 0 {bandv*vdd}
 rband band_s band 1k
-* code 15, trim code 2 (nominal)
+* code 15, trim code 4 (nominal)
 vb3 b3_s 0 {vdd}
 rb3 b3_s b3 1k
 vb2 b2_s 0 {vdd}
@@ -35,9 +35,9 @@ vb1 b1_s 0 {vdd}
 rb1 b1_s b1 1k
 vb0 b0_s 0 {vdd}
 rb0 b0_s b0 1k
-vt2 t2_s 0 0
+vt2 t2_s 0 {vdd}
 rt2 t2_s t2 1k
-vt1 t1_s 0 {vdd}
+vt1 t1_s 0 0
 rt1 t1_s t1 1k
 vt0 t0_s 0 0
 rt0 t0_s t0 1k
@@ -50,13 +50,13 @@ rvtune vtune_s vtune 1k
 set num_threads=1
 set wr_vecnames
 option numdgt=12
-* device stress: every MOSFET terminal node of the macro
-.include $ROOT/build/stress/save.inc
+* device stress: benches/startup.py types the lines for every MOSFET node here
+*STRESS_SAVE
 save v(xdut.tp) v(xdut.tn) v(xdut.top)
 * low band, vtune 0.9 V
 tran 5p 300n 0 5p
 wrdata startup_lb.txt v(xdut.tp) v(xdut.tn) v(xdut.top)
-.include $ROOT/build/stress/measure.inc
+*STRESS_MEASURE
 echo stress_lb_v = $&stress_v
 echo stress_lb_pair $&stress_k
 
@@ -68,7 +68,7 @@ reset
 * low band, vtune 1.5 V
 tran 5p 300n 0 5p
 wrdata startup_lbl.txt v(xdut.tp) v(xdut.tn) v(xdut.top)
-.include $ROOT/build/stress/measure.inc
+*STRESS_MEASURE
 echo stress_lbl_v = $&stress_v
 echo stress_lbl_pair $&stress_k
 
@@ -80,7 +80,7 @@ reset
 * high band, vtune 1.5 V
 tran 5p 300n 0 5p
 wrdata startup_hbl.txt v(xdut.tp) v(xdut.tn) v(xdut.top)
-.include $ROOT/build/stress/measure.inc
+*STRESS_MEASURE
 echo stress_hbl_v = $&stress_v
 echo stress_hbl_pair $&stress_k
 .endc

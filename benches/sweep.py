@@ -1,6 +1,6 @@
 """Bench sweep: the main function at the typical corner (signoff command bench).
 
-All 32 band and code settings at vtune 0.9 V, trim code 2, listed in the order of their
+All 32 band and code settings at vtune 0.9 V, trim code 4 (nominal), listed in the order of their
 planned frequency (low band code 15 up to code 0, then high band code 15 up to code 0):
 reversals counts adjacent settings whose frequencies are in the wrong order. Then 7 vtune
 points from 0.3 to 1.5 V at low band code 15 and at high band code 0: vtune_reversals
@@ -18,7 +18,7 @@ import vcosim  # noqa: E402
 from vcosim import Point  # noqa: E402
 from isstune import measure  # noqa: E402
 
-TRIM = 2
+TRIM = 4                       # the nominal trim code
 VTUNES = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
 
 

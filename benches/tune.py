@@ -26,7 +26,7 @@ from isstune import measure, trim  # noqa: E402
 
 CODES = (0, 1, 7, 8, 14, 15)   # band ends and MSB transitions (specification, coverage)
 V_LO, V_HI = 0.3, 1.5          # V, tuning range
-TRIM_NOMINAL = 2
+TRIM_NOMINAL = trim.CODE_NOMINAL
 T_TRIM, VDD_TRIM = 27, 1.8     # the production trim's conditions
 
 

@@ -12,14 +12,14 @@ Rs1 m b 1.518
 Rp1 a b 874.6
 .ends ind_l1
 
-* One half of L2 (6.9 nH differential, two equal halves around the band switch). The
-* plan's 6.6 nH left 18.7 MHz of band overlap at ff_cold on transistors; 6.9 nH lowers the
-* high band about 1.5% against the low band.
-* w L = 31.43 Ohm: Rs = 1.310 Ohm, Rp = 754.4 Ohm. The loss belongs to the whole
-* 6.9 nH, while the DC blocks cancel part of its reactance in the high band: the
-* branch Q there is about 7.5 (architecture plan, frequency plan).
+* One half of L2 (7.9 nH differential, two equal halves around the band switch). The
+* drawn band switch holds about 0.42 pF across it when off, which the off L2 branch adds
+* to the low band only; 7.9 nH lowers the high band against the low band enough to keep
+* 27 MHz of band overlap at ff_cold on the extracted blocks (6.9 nH left -18 MHz).
+* w L = 35.99 Ohm: Rs = 1.500 Ohm, Rp = 863.8 Ohm. The loss belongs to the whole
+* 7.9 nH, while the DC blocks cancel part of its reactance in the high band.
 .subckt ind_l2half a b
-L1 a m 3.45n
-Rs1 m b 1.310
-Rp1 a b 754.4
+L1 a m 3.95n
+Rs1 m b 1.500
+Rp1 a b 863.8
 .ends ind_l2half

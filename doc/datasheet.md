@@ -5,10 +5,12 @@ Isstune is a 1.1 to 1.9 GHz LC voltage-controlled oscillator hard macro on SKY13
 keeps its Kvco spread within 4 to 1 across the whole range: the low band runs on L1 alone,
 the high band on L1 in parallel with L2, switched by an nfet at L2's virtual ground behind two
 DC-blocking MIM capacitors. Both bands share one 4-bit binary MIM array, a 3-bit production
-trim and one PMOS varactor pair. This is a first cut on transistors (schematic, no layout).
+trim and one PMOS varactor pair. The core, varactor, capacitor array and band switch are
+drawn in Magic and simulated from their extracted netlists; the tail, buffer and inductors
+are schematic.
 
 Every figure below names the run that made it and whether it comes from the schematic, the
-model or an extracted layout. No figure here comes from a model or a layout yet.
+model or an extracted layout. No figure here comes from a model yet.
 
 ## Ports
 
@@ -16,10 +18,10 @@ model or an extracted layout. No figure here comes from a model or a layout yet.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 V |
 | iref | in | 50 uA into the pin from a current source (the tail's NMOS diode sinks it) |
-| en | in | 1 = oscillate; 0 = tail, pre-mirror and buffer off, band switch nodes held at vss |
+| en | in | 1 = oscillate; 0 = tail, pre-mirror and buffer off, band switch nodes held at vlow (vdd/20); about 1.5 uA still holds top near one threshold |
 | band | in | 1 = high band (L1 in parallel with L2), 0 = low band (L1) |
 | b3..b0 | in | capacitance code, b3 = MSB; more code = more C = lower frequency |
-| t2..t0 | in | trim code, nominal 2 (0.10 pF differential a step); more code = lower frequency |
+| t2..t0 | in | trim code, nominal 4 (0.12 pF differential a step); more code = lower frequency |
 | vtune | in | 0.3 to 1.5 V; more vtune = lower frequency (Kvco is negative) |
 | outp, outn | out | source-follower outputs, DC about 0.75 V, each into a 100 fF divider input (AC-coupled) |
 
@@ -31,11 +33,11 @@ outside the drawn core.
 
 | block | what it is | main sizes |
 |---|---|---|
-| core | NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates biased at 0 V through 25 kOhm, n-well at top | NMOS 120/0.15 um, PMOS 80/0.15 um, 1.6 pF coupling |
-| tail | iref into an NMOS diode, x8 pre-mirror (0.4 mA) into a PMOS diode; PMOS leg A 2.6 mA always, leg B 1.7 mA in the high band; nbias for the buffer; 4 pF MIM on top | L = 0.5 um legs, 840 and 550 um |
-| varactor | inversion-mode pfet pair, n-well at vdd, S/D at vtune, gates MIM-coupled (10.5 pF) and biased at 0.1 V | 5 x 132/0.5 um a side |
-| capbank | 15 LSB units (MIM - nfet - MIM, switch at the virtual ground), 7 trim units, fixed cfix 1.22 pF; switch nodes at 0 V on, vdd/2 off; inverter drivers | LSB 0.143 pF, trim step 0.10 pF |
-| bandsw | the resonator switch between the L2 halves through two 25 pF MIM DC blocks; 1 kOhm pull-downs on when band = 1 or en = 0; off-state nodes at vdd/2 | 600/0.15 um switch |
+| core | NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates biased at 0 V through 25 kOhm, n-well at top; drawn as ABBA quads with end dummies and guard rings | NMOS 120/0.15 um, PMOS 80/0.15 um, 1.6 pF coupling |
+| tail | iref into an NMOS diode, x8 pre-mirror (0.4 mA) into a PMOS diode; PMOS leg A 2.6 mA always, leg B 1.7 mA in the high band; nbias for the buffer; 4 pF MIM on top; en slowed by 100 kOhm and 0.2 pF; 4 pF holding leg B's off gate; a 20 um long PMOS holding top up while disabled | L = 0.5 um legs, 840 and 550 um |
+| varactor | inversion-mode pfet pair, n-well at vdd, S/D at vtune, gates MIM-coupled (nine 24.07 um MIMs a side, 10.5 pF) and biased at 0.1 V; halves mirrored | 5 x 132/0.5 um a side |
+| capbank | 15 LSB units (MIM - nfet - MIM, switch at the virtual ground), 7 trim units, fixed cfix 0.38 pF; switch nodes at vdd/20 on, vdd/2 off; inverter drivers behind 20 kOhm gate resistors; common-centroid array in a ring of dummy units | LSB 0.143 pF, trim step 0.12 pF (extracted, tt) |
+| bandsw | the resonator switch between the L2 halves through two 25 pF DC blocks (sixteen 27.8 um MIMs each); 20 um pull-downs to vdd/20 on when band = 1 or en = 0; off-state nodes at vdd/2; drivers behind RC gate isolation | 600/0.15 um switch, about 0.42 pF across it off (extracted) |
 | buffer | two NMOS source followers, gates MIM-coupled and biased from a replica, nfet sinks of 0.8 mA mirrored from nbias | 48/0.15 um followers |
 
 No block has a feedback amplifier and none is self-biased (the tail is fed from iref), so no
@@ -43,15 +45,16 @@ stability or bias start-up row applies; the oscillator's own start-up is the sta
 the start-up bench prints the frequency each band settles on, which shows that the tank settles
 on its main mode and not on the L1 / L2 + Cb mode near 0.44 GHz.
 
-The assembly spice/isstune.spice joins them with L1 (4.0 nH differential) and L2 (6.9 nH
-differential, two 3.45 nH halves) and adds 30 fF of estimated tank wiring a side.
+The assembly spice/isstune.spice joins them with L1 (4.0 nH differential) and L2 (7.9 nH
+differential, two 3.95 nH halves) and adds 30 fF of estimated tank wiring a side.
 
 ## Production trim
 
 isstune/trim.py reads the buffer frequency at the two coverage edges at 27 C and 1.8 V, at
-the nominal trim code 2: the low band's bottom (code 15, vtune 1.5 V) and the high band's top
+the nominal trim code 4: the low band's bottom (code 15, vtune 1.5 V) and the high band's top
 (code 0, vtune 0.3 V). From first-order tank sensitivities (df/f = -dC/2C at each edge, with
-the plan's C_max 5.45 pF and C_min 2.71 pF and a 0.10 pF trim step) it predicts both edges at
+C_max 5.9 pF and C_min 2.55 pF taken from the edges' slopes in the tune bench at tt, and a
+0.12 pF trim step) it predicts both edges at
 each trim code and takes the code that maximises the smaller margin to 1.1 and 1.9 GHz; ties
 go to the code nearer nominal. It rejects a missing, non-finite or non-positive reading and
 edges in the wrong order. The tune bench runs it at every corner (readings at 27 C and 1.8 V
@@ -75,6 +78,16 @@ on the open list. Its rules, from the plan and its two reviews:
 - Its bench starts before en, models the oscillator's start-up and a settling lag after band
   and code changes, and reads corner tables that every CI run makes from the current model; a
   missing table fails the bench.
+- The logic bench lists its blocks and runs at tt, making its own table from its own block
+  simulations; the model bench at every corner runs the same self-checking bench against its
+  own corner's table and prints bandsel_failures, a row at every corner, so the narrowest band
+  overlap (ff_cold) is searched too.
+- The target is given as a count of div_clk over the window, computed by the synthesizer from
+  its own reference, so the logic needs no reference frequency; the bench runs at 26 and
+  52 MHz reference clocks.
+- en low aborts a search at once; a window whose closed flag does not arrive within a clk_ref
+  timeout (div_clk stopped) ends the search with done and an error flag, so a later start is
+  never ignored.
 
 ## Results
 

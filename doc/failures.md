@@ -66,3 +66,72 @@ whose figures the README reports with its commit.
 - **Fix:** L2 6.9 nH (two 3.45 nH halves), which lowers the high band about 1.5% against the low
   band, and cfix 1.22 pF to re-centre the trim. Band overlap 32.7 MHz at ff_cold; coverage after
   trim 1026 to 2014 MHz across the corners (tune bench at every corner, schematic).
+
+## Device stress at the fast corners: three attempts
+- **Failed:** the project's stress rows missed at ff_cold and ff_hot, where the supply itself is
+  1.98 V: 2.05 and 2.08 V over the tune points, 2.11 V through enable (first corner run).
+- **Cause:** every switch that is on has its gate at vdd and its diffusion at 0 V, so any ripple
+  passes the rating. In the high band the band switch's nodes sa/sb sat in a series resonance of
+  each 3.95 nH L2 half with their 0.5 pF to ground near twice the oscillation frequency: the tank's
+  42 mV common-mode ripple became 74 mV there, taking them below ground. The small drivers of the
+  switch gates rode the ripple that the gates pick up from the diffusions, above vdd and below
+  vss. At enable the fast en edge kicked the tail's en inverter output above vdd, and the tail
+  gates' fall coupled top below ground.
+- **Attempt 1:** band switch pull-downs 1 to 20 um (damping the resonance: 74 to 28 mV at sa, a
+  scratch probe of the ff_cold tune deck); on-state diffusion level vlow = vdd/20 in the band switch
+  and the capacitor array; 10 and 20 kOhm gate resistors with small MIMs between every driver and
+  its gate line. Tune 2.084 to 1.981 V (ff_hot, ff_cold), but start-up 2.155 V: the isolated gate
+  lines bootstrap with the enable step and lifted the bias selector's gate.
+- **Attempt 2:** the bias selector's gate on the driver side; tail leg B's off gate held by an
+  8 um pull-up and then a 4 pF MIM. Tune 1.9804 V at ff_hot (tail transmission gate, 0.4 mV over
+  the supply); start-up 2.071 V (tail en inverter).
+- **Attempt 3:** en slowed by 100 kOhm and 0.2 pF in the tail; a 20 um long PMOS holding top one
+  threshold up while disabled. Start-up 2.009 then 1.9955 V at ff_hot (a capbank driver output,
+  16 mV over, from the enable step through its gate resistor). Still open, with these best
+  figures; the residue sits within a few mV of the supply at the 1.98 V corners only.
+
+## Strap coupling three times the estimate
+- **Failed:** drawn, the band switch held 0.42 pF across it when off against 0.16 pF on the
+  schematic, and the capacitor array's LSB step read 0.118 pF at ff_cold against a 0.122 to
+  0.164 pF window; the band overlap at ff_cold fell to -22 MHz (L2 6.9 nH, cfix 1.22 pF, all four
+  blocks extracted, scratch run of the tune bench) and every corner trimmed to code 0.
+- **Cause:** the kit generator's full-length local-interconnect and metal1 on every source and
+  drain finger couple about 0.16 fF/um of device width across the switch (109 fF on the 600 um
+  switch, 17.6 fF on each 94 um array switch), against the 0.05 fF/um of strap allowed for.
+- **Fix:** the array's MIMs 12.8 to 13.1 um (LSB) and 11.71 to 12.0 um (trim), which restores the
+  0.143 pF step as extracted; L2 7.9 nH (two 3.95 nH halves) and cfix 0.38 pF, which give 26.9 MHz
+  of band overlap at ff_cold with every block extracted and every corner trimming to a code in
+  1..6 (variant runs of the tune bench at the five corners before the change was committed).
+
+## Extracted tune points three times slower
+- **Failed:** with the core, varactor and band switch extracted, a tune point took 28 s against
+  9 s on the schematic (ff_cold), which would have put CI near two hours on two cores.
+- **Cause:** Magic's extraction gives every finger its own device, so the core's four devices
+  became 88 and the varactor's ten became 120.
+- **Fix:** the whole-macro benches simulate the extracted netlists with parallel fingers merged
+  (isstune/netlist.py, signoff's extracted key): 8 to 11 s a point. At three points (ff_cold) the
+  merged and unmerged netlists agree within 0.16% in frequency and 3% in swing.
+
+## Varactor ratio at ff_cold
+- **Failed:** the drawn varactor's ratio of C at 1.5 V to C at 0.3 V read 3.215 at ff_cold
+  against 3.27 (its own configuration).
+- **Cause:** 141 fF of fixed capacitance on each gate node, 81 fF of it to the vtune bars that
+  ran over the fingers.
+- **Fix:** gate bars stacked up to metal4 only at their centres, one vtune bar a row: about
+  100 fF a gate node, 3.364 at ff_cold.
+
+## Core gm below its budget
+- **Failed:** the core's gmn + gmp at 5.0 mA reads 36.7 mS at tt and 32.8 mS at ss_hot (extracted;
+  35.7 mS on the schematic at tt) against the 37 mS that a margin of 2.5 on the high band's
+  lowest Rp needs; the tail gives 4.3 mA in the high band.
+- **Cause:** the pairs run near 0.1 V of overdrive, so more width adds capacitance faster than gm,
+  and more current raises the swing and the PMOS gate stress (leg B was cut to 1.7 mA for it).
+- **Fix:** none yet; the macro's swing, output and start-up rows hold at every corner. Open, first
+  attempt.
+
+## Band switch on-resistance at ss_hot
+- **Failed:** Ron plus both DC blocks' loss reads 1.835 Ohm at ss_hot on the drawn switch
+  (2.06 Ohm on the schematic) against 1.7 Ohm.
+- **Cause:** the switch was cut from 800 to 600 um for band overlap (see above); about 700 um would
+  meet 1.7 Ohm but add about 0.1 pF to the off branch, some 30 MHz of band overlap at ff_cold.
+- **Fix:** none yet; the high band's swing holds at every corner. Open, first attempt.
