@@ -5,7 +5,8 @@
 #   make run       the main job: bench tune at the typical corner
 #   make crossings every bench of signoff/crossings.toml at every crossing (outside CI)
 #   make test      pytest, then signoff run on each configuration in signoff/, then the open list
-#   make plots     datasheet plots from the last signoff run (needs matplotlib; outside CI)
+#   make plots     datasheet plots from the last signoff run and the drawn core and array
+#                  (needs matplotlib, and KLayout's Python in PYTHON_EXE; outside CI)
 #   make lock      copy the specification's locked files into the project (outside CI)
 
 SHELL := /bin/bash
@@ -68,7 +69,7 @@ crossings: netlist extracted
 	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
 	  signoff sim signoff/crossings.toml $$bench --corner $$corner >build/crossings/$$bench.$$corner.txt 2>&1; \
-	  grep -E '^row |^$$bench ' build/crossings/$$bench.$$corner.txt || echo "   no figures: see build/crossings/$$bench.$$corner.txt"; \
+	  grep -E "^row |^$$bench " build/crossings/$$bench.$$corner.txt || echo "   no figures: see build/crossings/$$bench.$$corner.txt"; \
 	done; done
 
 pytest:
@@ -85,9 +86,12 @@ pending:
 
 test: pytest signoff pending
 
-plots:
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+plots: layout
 	$(PYTHON) doc/plot_tune.py build/signoff/isstune/spec/tune/tt/tune_points.csv doc/tune_tt.png \
 	  "signoff run signoff/isstune.toml, tt, commit $$(git rev-parse --short HEAD)"
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/core.gds doc/layout_core.png
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/capbank.gds doc/layout_capbank.png
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

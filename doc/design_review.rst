@@ -4,7 +4,8 @@ Design review
 The architecture plan was reviewed before design work by reviewers who had no part in it
 and who had only the requirements and the plan; they worked concrete cases through it by
 hand arithmetic, and each fault below came with a failing case. A second round of cases,
-also found by reading the plan and the specification, follows as R2-1 to R2-3. The
+also found by reading the plan and the specification, follows as R2-1 to R2-3, and a third,
+on the corners, the layout and the logic's interfaces, as DR-11 to DR-16. The
 table gives the failing case, its severity, the fix (or why there is none), and the test
 or run of this project that covers it; "pending" names the open item in signoff/pending.
 
@@ -46,7 +47,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - x8 NMOS pre-mirror (0.4 mA) into the PMOS diode.
      - startup t90_ns at every corner; the planted fault on the pre-mirror.
    * - DR-5
-     - Off switches with S/D at vdd: |Vgd| 2.6 V (capbank) and 2.8 V (band switch) at
+     - Off switches with S/D at vdd: \|Vgd\| 2.6 V (capbank) and 2.8 V (band switch) at
        ff_cold.
      - serious
      - Off-state S/D at mid-rail through res_high_po.
@@ -55,7 +56,8 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - On band switch S/D held only through res_high_po x 25 pF: Ron triples for a
        microsecond after enable or a band change.
      - moderate
-     - About 1 kOhm pull-down nfet when on; logic waits >= 1 us after a band change,
+     - Pull-down nfets when on (1 kOhm first, 20 um and about 40 Ohm since they also damp
+       the nodes' second-harmonic resonance); logic waits >= 1 us after a band change,
        >= 0.2 us after a code change.
      - bandswitch settle_ns at tt and ss_cold; logic bench with a settling lag: pending
        (logic not built).
@@ -87,17 +89,18 @@ or run of this project that covers it; "pending" names the open item in signoff/
        corner: pending (model not built).
    * - R2-1
      - ff_cold, band 0: en 0 -> 1 lifts the tank's common mode about 0.7 V, Cb passes the
-       step to the off switch's S/D, and the swing adds to it: |Vgd| near 2.2 V at every
+       step to the off switch's S/D, and the swing adds to it: \|Vgd\| near 2.2 V at every
        enable, which no bench measured.
      - serious
-     - bandsw takes en and holds its off-state S/D at vss while en = 0, so the step only
-       lifts them towards mid-rail.
+     - bandsw takes en and holds its off-state S/D low while en = 0 (at vss first, at vlow,
+       vdd/20, since the stress fixes), so the step only lifts them towards mid-rail.
      - startup stress_max_v (project row device_stress_startup) at every corner. A scratch
        run of the start-up deck at ff_cold (schematic, commit 04e1882, not a committed
        bench), its stress include cut down to the band switch's main device, gave 1.29 V
        through the low-band enable (1.99 V in the high band, where the switch is on
-       and its gate sits at the 1.98 V supply). The row still misses at ff, from driver
-       nodes that ride above the supply: pending.
+       and its gate sits at the 1.98 V supply). After three attempts (design failures:
+       device stress) the row still misses at ff_hot by 16 mV, at a capacitor-array driver
+       output: pending, with its best figure.
    * - R2-2
      - Band search starts while the oscillator is still starting: the first reading
        counts short and can send a target to a band that cannot reach it.
@@ -115,4 +118,57 @@ or run of this project that covers it; "pending" names the open item in signoff/
        it falls mid-overlap; every CI run makes the corner tables from the current model
        and fails if one is missing.
      - pending (logic and model not built); the rule is in the band-select description
+       of the datasheet.
+   * - DR-11
+     - Drawn straps across the off switches eat the band overlap: about 30 fF across the
+       600 um band switch and 4.7 fF across each array switch, some 22 MHz at ff_cold.
+     - serious
+     - Estimated coupling (0.05 fF/um of strap) put across each switch in the schematics
+       before drawing. Drawn, the kit's own finger metal couples three times that (109 fF
+       on the band switch, 17.6 fF on an array switch); the array's MIMs were resized for
+       its 0.143 pF step, and L2 (7.9 nH) and cfix (0.38 pF) re-centred on the extracted
+       blocks (design failures: strap coupling).
+     - tune overlap_mhz at every corner on the extracted blocks (final CI run, README);
+       the crossings in doc/crossings.md.
+   * - DR-12
+     - The logic bench cannot make its corner tables: with no corners it has no header for
+       the blocks, and ff_cold's narrow band overlap is never searched.
+     - serious
+     - The logic bench makes its own table at tt from its own block simulations; the model
+       bench runs the same bench against each corner's table and prints bandsel_failures.
+     - pending (logic and model not built: bandsel_tables); the rule is in the band-select
+       description of the datasheet.
+   * - DR-13
+     - Extracted netlists keep every finger as a device and may triple a tune point's time,
+       taking CI past 120 minutes on two cores.
+     - serious
+     - One extracted point timed first: 28 s against 9 s on the schematic (ff_cold). The
+       whole-macro benches simulate the extracted blocks with parallel fingers merged
+       (isstune/netlist.py, signoff's extracted key): about 11 s a point, within 0.16% in
+       frequency of the unmerged netlist at three points.
+     - .ci/run wall time on 8 cores and the CPU count in the README; tests/test_netlist.py.
+   * - DR-14
+     - The count has no reference frequency: at a 26 MHz reference a 1500 MHz target ends
+       at low band code 15.
+     - serious
+     - The target is a count of div_clk over the window, computed by the synthesizer from
+       its own reference.
+     - pending (logic not built: bandsel_count_target); the rule is in the band-select
+       description of the datasheet.
+   * - DR-15
+     - A trim code in reserve cannot fit with a 0.10 pF step: the slow corners take code 0
+       and the fast code 6.
+     - moderate
+     - Trim step 0.12 pF (0.1205 pF extracted at tt) from a nominal code of 4, with cfix
+       re-centred: slow corners trim to 1, tt to 3, fast corners to 5, and coverage after
+       trim keeps at least 2.0% at each edge at every corner.
+     - tune trim_code at every corner (final CI run, README) and at the crossings
+       (doc/crossings.md).
+   * - DR-16
+     - The search hangs when en falls during a count: div_clk stops, the window flag never
+       comes and later starts are ignored.
+     - moderate
+     - en low aborts the search; a clk_ref timeout ends a window that gets no flag, with
+       done and an error flag.
+     - pending (logic not built: bandsel_abort); the rule is in the band-select description
        of the datasheet.

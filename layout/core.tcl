@@ -128,8 +128,8 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 # ==== Placement ===============================================================
 
 set finger_width  5.0    ;# W/nf of every pair device
-set nmos_nf       12     ;# 4 units of 60 um make MN1 and MN2, W 120 each
-set pmos_nf       8      ;# 4 units of 40 um make MP1 and MP2, W 80 each
+set nmos_nf       16     ;# 4 units of 80 um make MN1 and MN2, W 160 each
+set pmos_nf       16     ;# 4 units of 80 um make MP1 and MP2, W 160 each
 set nmos_y        0.0
 set pmos_y        10.0
 set mim_bottom    17.5
