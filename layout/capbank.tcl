@@ -336,7 +336,7 @@ for {set boundary 1} {$boundary < $columns} {incr boundary} {
 }
 
 # cfix: two floating MIMs, antiparallel between tp and tn
-set cfix_side 9.6     ;# 0.19 pF each: 0.38 pF differential
+set cfix_side 6.92    ;# 0.10 pF each: 0.20 pF differential
 set cfix_x [expr {$array_right + 4.0}]
 set cfix_w [expr {$cfix_side + 1.86}]
 set cfix_h [expr {$cfix_side + 0.4}]

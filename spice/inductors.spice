@@ -12,14 +12,15 @@ Rs1 m b 1.518
 Rp1 a b 874.6
 .ends ind_l1
 
-* One half of L2 (7.9 nH differential, two equal halves around the band switch). The
+* One half of L2 (8.5 nH differential, two equal halves around the band switch). The
 * drawn band switch holds about 0.42 pF across it when off, which the off L2 branch adds
-* to the low band only; 7.9 nH lowers the high band against the low band enough to keep
-* 27 MHz of band overlap at ff_cold on the extracted blocks (6.9 nH left -18 MHz).
-* w L = 35.99 Ohm: Rs = 1.500 Ohm, Rp = 863.8 Ohm. The loss belongs to the whole
-* 7.9 nH, while the DC blocks cancel part of its reactance in the high band.
+* to the low band only; 8.5 nH lowers the high band against the low band enough to keep
+* the band overlap at the slow, low-MIM crossing (29 MHz) and at ff_cold (55 MHz) on the
+* extracted blocks (6.9 nH left -18 MHz at ff_cold, 7.9 nH 9 MHz at the crossing).
+* w L = 38.72 Ohm: Rs = 1.613 Ohm, Rp = 929.3 Ohm. The loss belongs to the whole
+* 8.5 nH, while the DC blocks cancel part of its reactance in the high band.
 .subckt ind_l2half a b
-L1 a m 3.95n
-Rs1 m b 1.500
-Rp1 a b 863.8
+L1 a m 4.25n
+Rs1 m b 1.613
+Rp1 a b 929.3
 .ends ind_l2half

@@ -14,7 +14,7 @@ TRIM_MIM_UM = 12.0
 TRIM_SW_W, TRIM_SW_NF = 80, 8
 # cfix pads the tank to its planned C_min. Retune here: CFIX_DIFF_PF is the
 # differential value; it is built as two equal floating MIMs between tp and tn.
-CFIX_DIFF_PF = 0.38
+CFIX_DIFF_PF = 0.20
 R_BIAS_L = 199.6           # res_high_po 0.35 um wide: about 200 kOhm
 R_MID_L = 39.15            # about 40 kOhm
 R_MID_LOW_L = 35.1         # vmid to vlow, about 36 kOhm
