@@ -46,9 +46,9 @@ F_COVER_LO = 1.1e9  # Hz
 F_COVER_HI = 1.9e9  # Hz
 
 # Tank sensitivities, as built: the edges' slopes per trim step in the tune bench at tt
-# (1.02% low, 2.36% high per 0.12 pF step, extracted blocks) give the effective C_edge.
+# (1.02% low, 2.40% high per 0.12 pF step, extracted blocks) give the effective C_edge.
 C_MAX = 5.9e-12  # F, total differential tank C at the low edge (low band, code 15, vtune 1.5 V)
-C_MIN = 2.55e-12  # F, total differential tank C at the high edge (high band, code 0, vtune 0.3 V)
+C_MIN = 2.5e-12  # F, total differential tank C at the high edge (high band, code 0, vtune 0.3 V)
 TRIM_STEP = 0.12e-12  # F differential per trim code; more code = more C = lower f
 CODE_MIN, CODE_MAX = 0, 7  # three binary trim bits
 CODE_NOMINAL = 4  # the typical corner's code: slow corners trim to 1, fast ones to 6

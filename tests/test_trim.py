@@ -87,7 +87,7 @@ def test_prediction_direction():
     lo1, hi1 = tr.predict_edges(1.063e9, 1.968e9, 2, 3)
     assert (lo0, hi0) == (1.063e9, 1.968e9)
     assert lo1 < lo0 and hi1 < hi0
-    assert (1 - hi1 / hi0) / (1 - lo1 / lo0) == pytest.approx(5.9 / 2.55)
+    assert (1 - hi1 / hi0) / (1 - lo1 / lo0) == pytest.approx(5.9 / 2.5)
     assert (1 - lo1 / lo0) == pytest.approx(0.12 / (2 * 5.9))
 
 

@@ -33,10 +33,10 @@ outside the drawn core.
 
 | block | what it is | main sizes |
 |---|---|---|
-| core | NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates biased at 0 V through 25 kOhm, n-well at top; drawn as ABBA quads with end dummies and guard rings | NMOS 120/0.15 um, PMOS 80/0.15 um, 1.6 pF coupling |
+| core | NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates biased at 0 V through 25 kOhm, n-well at top; drawn as ABBA quads with end dummies and guard rings | NMOS 160/0.15 um, PMOS 160/0.15 um, 1.6 pF coupling |
 | tail | iref into an NMOS diode, x8 pre-mirror (0.4 mA) into a PMOS diode; PMOS leg A 2.6 mA always, leg B 1.7 mA in the high band; nbias for the buffer; 4 pF MIM on top; en slowed by 100 kOhm and 0.2 pF; 4 pF holding leg B's off gate; a 20 um long PMOS holding top up while disabled | L = 0.5 um legs, 840 and 550 um |
 | varactor | inversion-mode pfet pair, n-well at vdd, S/D at vtune, gates MIM-coupled (nine 24.07 um MIMs a side, 10.5 pF) and biased at 0.1 V; halves mirrored | 5 x 132/0.5 um a side |
-| capbank | 15 LSB units (MIM - nfet - MIM, switch at the virtual ground), 7 trim units, fixed cfix 0.38 pF; switch nodes at vdd/20 on, vdd/2 off; inverter drivers behind 20 kOhm gate resistors; common-centroid array in a ring of dummy units | LSB 0.143 pF, trim step 0.12 pF (extracted, tt) |
+| capbank | 15 LSB units (MIM - nfet - MIM, switch at the virtual ground), 7 trim units, fixed cfix 0.20 pF; switch nodes at vdd/20 on, vdd/2 off; inverter drivers behind 20 kOhm gate resistors; common-centroid array in a ring of dummy units | LSB 0.143 pF, trim step 0.12 pF (extracted, tt) |
 | bandsw | the resonator switch between the L2 halves through two 25 pF DC blocks (sixteen 27.8 um MIMs each); 20 um pull-downs to vdd/20 on when band = 1 or en = 0; off-state nodes at vdd/2; drivers behind RC gate isolation | 600/0.15 um switch, about 0.42 pF across it off (extracted) |
 | buffer | two NMOS source followers, gates MIM-coupled and biased from a replica, nfet sinks of 0.8 mA mirrored from nbias | 48/0.15 um followers |
 
@@ -45,15 +45,15 @@ stability or bias start-up row applies; the oscillator's own start-up is the sta
 the start-up bench prints the frequency each band settles on, which shows that the tank settles
 on its main mode and not on the L1 / L2 + Cb mode near 0.44 GHz.
 
-The assembly spice/isstune.spice joins them with L1 (4.0 nH differential) and L2 (7.9 nH
-differential, two 3.95 nH halves) and adds 30 fF of estimated tank wiring a side.
+The assembly spice/isstune.spice joins them with L1 (4.0 nH differential) and L2 (8.5 nH
+differential, two 4.25 nH halves) and adds 30 fF of estimated tank wiring a side.
 
 ## Production trim
 
 isstune/trim.py reads the buffer frequency at the two coverage edges at 27 C and 1.8 V, at
 the nominal trim code 4: the low band's bottom (code 15, vtune 1.5 V) and the high band's top
 (code 0, vtune 0.3 V). From first-order tank sensitivities (df/f = -dC/2C at each edge, with
-C_max 5.9 pF and C_min 2.55 pF taken from the edges' slopes in the tune bench at tt, and a
+C_max 5.9 pF and C_min 2.5 pF taken from the edges' slopes in the tune bench at tt, and a
 0.12 pF trim step) it predicts both edges at
 each trim code and takes the code that maximises the smaller margin to 1.1 and 1.9 GHz; ties
 go to the code nearer nominal. It rejects a missing, non-finite or non-positive reading and
