@@ -126,8 +126,9 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - Estimated coupling (0.05 fF/um of strap) put across each switch in the schematics
        before drawing. Drawn, the kit's own finger metal couples three times that (109 fF
        on the band switch, 17.6 fF on an array switch); the array's MIMs were resized for
-       its 0.143 pF step, and L2 (7.9 nH) and cfix (0.38 pF) re-centred on the extracted
-       blocks (design failures: strap coupling).
+       its 0.143 pF step, and L2 (8.5 nH) and cfix (0.20 pF) re-centred on the extracted
+       blocks and the crossings (design failures: strap coupling, failures at the
+       crossings).
      - tune overlap_mhz at every corner on the extracted blocks (final CI run, README);
        the crossings in doc/crossings.md.
    * - DR-12

@@ -1,10 +1,12 @@
 # Design failures
 
-Each failure met while designing Isstune: what failed, its cause, its fix. Figures are from
-the schematic (transistors, no layout) at the typical corner unless a corner is named. They
-come from the working runs of the same benches (the tune bench's point set, the start-up deck,
-the block decks in benches/blocks) made before each fix was committed, not from the final run,
-whose figures the README reports with its commit.
+Each failure met while designing Isstune: what failed, its cause, its fix. Up to the device
+stress entry the figures are from the schematic; from there on the core, varactor, capacitor
+array and band switch are drawn, and a figure is from their extracted netlists unless it says
+schematic. A figure is at the typical corner unless a corner is named. Figures come from the
+working runs of the same benches (the tune bench's point set, the start-up deck, the block
+decks and the blocks' own configurations) made before each fix was committed, not from the
+final run, whose figures the README reports with its commit.
 
 ## First assembly: band edges at 1135 and 2348 MHz
 - **Failed:** the first whole-macro transients (low band code 15 at vtune 1.5 V, high band code 0
@@ -99,9 +101,10 @@ whose figures the README reports with its commit.
   drain finger couple about 0.16 fF/um of device width across the switch (109 fF on the 600 um
   switch, 17.6 fF on each 94 um array switch), against the 0.05 fF/um of strap allowed for.
 - **Fix:** the array's MIMs 12.8 to 13.1 um (LSB) and 11.71 to 12.0 um (trim), which restores the
-  0.143 pF step as extracted; L2 7.9 nH (two 3.95 nH halves) and cfix 0.38 pF, which give 26.9 MHz
-  of band overlap at ff_cold with every block extracted and every corner trimming to a code in
-  1..6 (variant runs of the tune bench at the five corners before the change was committed).
+  0.143 pF step as extracted; L2 7.9 nH and cfix 0.38 pF, which gave 26.9 MHz of band overlap at
+  ff_cold with every block extracted and every corner trimming to a code in 1..6 (variant runs of
+  the tune bench at the five corners before the change was committed). The crossings then asked
+  for more (see below): L2 8.5 nH and cfix 0.20 pF.
 
 ## Extracted tune points three times slower
 - **Failed:** with the core, varactor and band switch extracted, a tune point took 28 s against
@@ -121,13 +124,25 @@ whose figures the README reports with its commit.
   100 fF a gate node, 3.364 at ff_cold.
 
 ## Core gm below its budget
-- **Failed:** the core's gmn + gmp at 5.0 mA reads 36.7 mS at tt and 32.8 mS at ss_hot (extracted;
-  35.7 mS on the schematic at tt) against the 37 mS that a margin of 2.5 on the high band's
-  lowest Rp needs; the tail gives 4.3 mA in the high band.
-- **Cause:** the pairs run near 0.1 V of overdrive, so more width adds capacitance faster than gm,
-  and more current raises the swing and the PMOS gate stress (leg B was cut to 1.7 mA for it).
-- **Fix:** none yet; the macro's swing, output and start-up rows hold at every corner. Open, first
-  attempt.
+- **Failed:** the drawn core's gmn + gmp at 5.0 mA read 36.7 mS at tt and 32.8 mS at ss_hot
+  against the 37 mS that a margin of 2.5 on the high band's lowest Rp needs (its own
+  configuration).
+- **Cause:** 80 um PMOS gave little gmp (7.4 mS at ss_hot), and 120 um NMOS near weak inversion
+  little more than 25 mS.
+- **Fix:** both pairs 160 um (a schematic sweep of 80/120 to 160/160 um at ss_hot gave 32.0 to
+  37.5 mS, for 0.14 pF more differential C): 38.4 mS at ss_hot on the drawn core. Fast and hot
+  it reads 36.3 mS (the crossings), still open there, first attempt.
+
+## Failures at the crossings
+- **Failed:** the first crossings run (commit cdfb77d) gave a band overlap of 8.8 MHz with slow
+  transistors and low MIM at 1.98 V, and 2.04 V of core PMOS |Vgs| with slow transistors at
+  -40 C and 1.98 V.
+- **Cause:** low MIM raises high band code 15 (the most MIM) more than low band code 0; slow PMOS
+  at the high supply have the largest Vsg and the largest swing, and |Vgs| peaks at their sum.
+- **Fix:** the 160 um core pairs (PMOS Vsg 0.15 V lower), L2 8.5 nH and cfix 0.20 pF: 29.1 MHz
+  and 1.9804 V there (doc/crossings.md). The core PMOS drains rise at most 36 mV above top, their
+  n-well, at the largest swing (ff_cold, high band code 0, a probe of the tune deck), so the drain
+  junction never forward-biases.
 
 ## Band switch on-resistance at ss_hot
 - **Failed:** Ron plus both DC blocks' loss reads 1.835 Ohm at ss_hot on the drawn switch
