@@ -59,7 +59,8 @@ run: netlist extracted
 	while kill -0 $$pid 2>/dev/null; do \
 	  sleep 15; done_points=$$(ls $(RUN_DIR)/*.txt 2>/dev/null | wc -l); \
 	  echo "tune tt: $$done_points of $$(cat $(RUN_DIR)/points_total 2>/dev/null || echo '?') points"; \
-	done; wait $$pid
+	done; wait $$pid; status=$$?; \
+	echo "tune tt: $$(ls $(RUN_DIR)/*.txt 2>/dev/null | wc -l) points done"; exit $$status
 
 # One bench at a time: two runs of one bench in one tree share a folder.
 CROSSINGS := $(shell sed -n 's/^name *= *"\([a-z_]*\)" *\#*.*/\1/p' signoff/crossings.toml | head -6)
