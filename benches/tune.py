@@ -45,7 +45,7 @@ def main():
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
 
     # 1. Production trim at 27 C and 1.8 V, readings from the buffer outputs.
-    (folder / "points_total").write_text("28\n")   # 2 readings + at most 26 corner points; exact below
+    (folder / "points_total").write_text("26\n")   # at most 26 points; the readings share the pre-trim edges' names
     readings = vcosim.run(list(edges(TRIM_NOMINAL)), header, netlist, folder, "trim_readings", VDD_TRIM, T_TRIM)
     f_lo, f_hi = (r.f_out_hz for r in readings)
     chosen = trim.trim(f_lo, f_hi, TRIM_NOMINAL)
@@ -56,7 +56,7 @@ def main():
     pre = list(edges(TRIM_NOMINAL))
     after = [Point(band, c, code, v) for band in (0, 1) for c in CODES for v in (V_LO, V_HI)]
     points = list(dict.fromkeys(pre + after))
-    (folder / "points_total").write_text(f"{2 + len(points)}\n")
+    (folder / "points_total").write_text(f"{len(points)}\n")
     results = {r.point: r for r in vcosim.run(points, header, netlist, folder, "corner", vdd)}
 
     with open(folder / "tune_points.csv", "w", newline="") as out:

@@ -1,10 +1,9 @@
-"""Plot the tune bench's points: frequency against capacitance code, both bands, both tuning
-ends. Reads the tune_points.csv that benches/tune.py writes in a signoff run folder and writes
-a small PNG for the datasheet.
+# ------------------------------------------------------------------------------
+# plot_tune.py   the tune bench's points for the datasheet
+# ------------------------------------------------------------------------------
+"""Reads the tune_points.csv of a signoff run folder; needs matplotlib (outside CI).
 
     python3 doc/plot_tune.py build/signoff/isstune/spec/tune/tt/tune_points.csv doc/tune_tt.png "run label"
-
-Needs matplotlib (make plots); CI does not draw plots.
 """
 
 import csv

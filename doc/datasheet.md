@@ -91,11 +91,23 @@ on the open list. Its rules, from the plan and its two reviews:
 
 ## Results
 
-See the README's table of results, which lists each row with its corner, its source (all
-schematic so far) and the run that made it. Open items are in signoff/pending.
+The README's table lists each row with its corner, its source and the run that made it; the
+whole-macro figures come from the extracted core, varactor, capacitor array and band switch
+with the tail, buffer and inductors from their schematics. Results at the corner crossings are
+in doc/crossings.md, and open items are in signoff/pending.
 
 ![Tune bench points at tt](tune_tt.png)
 
 Frequency against capacitance code at both tuning ends, both bands, after trim (code 3), from
-the tune bench's points at tt (schematic) in the run that the README names; the dotted lines
-are 1.1 and 1.9 GHz.
+the tune bench's points at tt in the run that the README names; the dotted lines are 1.1 and
+1.9 GHz.
+
+![Drawn core](layout_core.png)
+
+The core as drawn by layout/core.tcl: the two coupling MIMs mirrored about the tank straps,
+the PMOS quad in its n-well ring and the NMOS quad in its substrate ring below.
+
+![Drawn capacitor array](layout_capbank.png)
+
+The capacitor array as drawn by layout/capbank.tcl: the common-centroid array in its ring of
+dummy units, the tp and tn lines on metal5, the drivers and the vmid divider at the left.

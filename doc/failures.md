@@ -89,8 +89,10 @@ final run, whose figures the README reports with its commit.
   the supply); start-up 2.071 V (tail en inverter).
 - **Attempt 3:** en slowed by 100 kOhm and 0.2 pF in the tail; a 20 um long PMOS holding top one
   threshold up while disabled. Start-up 2.009 then 1.9955 V at ff_hot (a capbank driver output,
-  16 mV over, from the enable step through its gate resistor). Still open, with these best
-  figures; the residue sits within a few mV of the supply at the 1.98 V corners only.
+  16 mV over, from the enable step through its gate resistor). Still open: after the
+  re-centring the final run gives 1.9810 V over the tune points (ff_hot) and 1.996 V through
+  start-up (ff_cold); the residue sits within a few mV of the supply at the 1.98 V corners
+  only.
 
 ## Strap coupling three times the estimate
 - **Failed:** drawn, the band switch held 0.42 pF across it when off against 0.16 pF on the
