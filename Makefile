@@ -1,4 +1,6 @@
-# Isstune: build, main job and tests.
+# ------------------------------------------------------------------------------
+# Makefile   build, main job and tests of Isstune
+# ------------------------------------------------------------------------------
 #   make netlist   xschem leaf cells -> build/xschem/*.spice
 #   make layout    Magic Tcl scripts in layout/ -> build/layout/*.gds
 #   make extracted each drawn block extracted by signoff, fingers merged -> build/merged/*.spice

@@ -1,5 +1,8 @@
-* Isstune band and MSB switching: settling of the frequency after band 0 -> 1 and b3 0 -> 1
-* Hand-written. Code 0 (b3 low), trim code 4 (nominal), vtune 0.9 V; the oscillator runs from an
+* Isstune band and MSB switching bench
+*--------------------------------------------------------------------------------
+* bandswitch.sp   settling after a band step and an MSB step
+*--------------------------------------------------------------------------------
+* Code 0 (b3 low), trim code 4 (nominal), vtune 0.9 V; the oscillator runs from an
 * initial differential condition near its settled swing. At 100 ns one control input
 * steps through 1 kOhm with a 50 ps edge: in the first transient band (0 -> 1, low to high
 * band), in the second b3 (code 0 -> 8, low band). Each runs 700 ns. The post script

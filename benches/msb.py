@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# msb.py   MSB overlap under mismatch, command bench
+# ------------------------------------------------------------------------------
 """Bench msb: overlap at the MSB transitions of both bands under mismatch (signoff command
 bench, typical corner, one fixed-seed mismatch sample a run).
 

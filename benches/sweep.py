@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# sweep.py   order of all 32 settings and vtune monotonicity
+# ------------------------------------------------------------------------------
 """Bench sweep: the main function at the typical corner (signoff command bench).
 
 All 32 band and code settings at vtune 0.9 V, trim code 4 (nominal), listed in the order of their

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# tune.py   coverage, overlap, Kvco, swing after trim
+# ------------------------------------------------------------------------------
 """Bench tune: coverage, overlap, Kvco spread, swing, output and current of the whole macro
 on transistors, after one production trim at 27 C and 1.8 V (signoff command bench, every
 corner).

@@ -1,17 +1,12 @@
-"""Transient frequency points of the whole Isstune macro in one ngspice process.
-
-A point is one setting of band, capacitance code, trim code and vtune. All points of a
-run share one deck: the kit's models load once, and a .control loop sets the digital and
-tuning sources (each behind its bench impedance) between transients. Each transient runs
-40 ns with a 2 ps largest step from an initial condition near the expected amplitude; the
-waveforms from 15 ns on are written out and measured by isstune.measure over the last 20
-cycles. The largest |Vgs|, |Vgd| and |Vds| of every MOSFET of the macro over that same
-saved window is computed inside ngspice and printed.
-
-Bench conditions (architecture plan, macro ports): vdd through 0.1 Ohm; digital inputs as
-0 / vdd through 1 kOhm; vtune through 1 kOhm; iref 50 uA from a current source with
-1 MOhm in parallel; each buffer output into a 100 fF divider input.
-"""
+# ------------------------------------------------------------------------------
+# vcosim.py   transient frequency points of the whole macro
+# ------------------------------------------------------------------------------
+"""All points of a run share one deck, so the kit's models load once; a .control loop sets
+the digital and tuning sources between transients. Each transient runs 40 ns from an initial
+condition near the expected amplitude, and the last 20 cycles of the window from 15 ns are
+measured. The largest |Vgs|, |Vgd| and |Vds| of every MOSFET over that window is computed
+inside ngspice. The bench drives vdd through 0.1 Ohm, digital inputs and vtune through
+1 kOhm, iref as 50 uA with 1 MOhm in parallel, and each buffer output into 100 fF."""
 
 import dataclasses
 import os
@@ -25,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from isstune import measure  # noqa: E402
 
-T_STOP = 40e-9      # s, longest point (architecture plan, benches)
+T_STOP = 40e-9      # s, longest point
 T_SAVE = 15e-9      # s, start of the saved window; the last 20 cycles lie after it
 T_STEP_MAX = 5e-12  # s, largest time step: about 100 a period at 1.9 GHz
 CYCLES = 20         # cycles measured at the end of each point

@@ -29,7 +29,7 @@ def main(src, dst, label):
         ax.axhline(f, color="grey", lw=0.8, ls=":")
     ax.set_xlabel("capacitance code b3..b0")
     ax.set_ylabel("frequency (MHz)")
-    ax.set_title(f"Tune bench, schematic, trim code {after}\n{label}", fontsize=8)
+    ax.set_title(f"Tune bench, drawn blocks extracted, trim code {after}\n{label}", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()

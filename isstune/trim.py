@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# trim.py   production trim from two band-edge readings
+# ------------------------------------------------------------------------------
 """Production trim: the three fixed-capacitor trim pins t[2:0] from two band-edge readings.
 
 Readings, both from the buffer at the current trim code:

@@ -1,4 +1,7 @@
-* Isstune tank inductors: lumped models, outside the drawn core.
+* Isstune tank inductors
+*--------------------------------------------------------------------------------
+* inductors.spice   lumped L1 and L2 halves, outside the drawn core
+*--------------------------------------------------------------------------------
 * Hand-written. The kit has no inductor model, so each inductor is an ideal L with
 * a series R and a parallel R, each of Q = 24 at 1.45 GHz (mid band), which gives
 *   1/Q = Rs/(w L) + w L/Rp = 1/12 at 1.45 GHz, and Q = 11.4 at 1.06 and 1.98 GHz.

@@ -1,14 +1,17 @@
-* Isstune: 1.1 to 1.9 GHz resonator-switched LC VCO, the macro's assembly.
+* Isstune assembly
+*--------------------------------------------------------------------------------
+* isstune.spice   the macro: leaf cells joined with the inductors
+*--------------------------------------------------------------------------------
 * Hand-written. It joins the leaf cells (xschem schematics, netlisted into
 * build/xschem/) and the inductors (spice/inductors.spice); it redefines no leaf.
 *
-* Ports (architecture plan, macro ports):
+* ports
 *   vdd vss      supply, 1.62 to 1.98 V
 *   iref         50 uA reference current into the pin (sunk by the tail's NMOS diode)
 *   en           1 = oscillate, 0 = tail off
 *   band         1 = high band (L1 || L2 through the band switch), 0 = low band (L1)
 *   b3..b0       capacitance code, b3 = MSB; more code = more C = lower frequency
-*   t2..t0       trim code, nominal 2; more code = lower frequency
+*   t2..t0       trim code, nominal 4; more code = lower frequency
 *   vtune        0.3 to 1.5 V; more vtune = more C = lower frequency
 *   outp outn    buffer outputs, each into a 100 fF divider input
 *

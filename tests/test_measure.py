@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_measure.py   measurements on known and garbled signals
+# ------------------------------------------------------------------------------
 """Tests of isstune.measure: known signals recovered, worst picks independent of order, garbled
 inputs rejected. File inputs are in tests/cases/."""
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_trim.py   the production trim: codes, ties, bad readings
+# ------------------------------------------------------------------------------
 """Tests of isstune.trim: a known code recovered from synthetic readings, swapped and missing
 readings rejected. Cases are in tests/cases/trim_cases.json."""
 
@@ -24,10 +27,10 @@ def slopes():
 def readings_for_balance(balance, code_now):
     """Readings at code_now of a true tank whose margins balance at code position `balance`.
 
-    With a = F_lo / 1.1 GHz and b = F_hi / 1.9 GHz (plan edges), the margins
+    With a = F_lo / 1.1 GHz and b = F_hi / 1.9 GHz (design edges), the margins
     1 - a (1 - x / 2C_max) and b (1 - x / 2C_min) - 1 are equal at added C
-    x* = (a + b - 2) / (a / 2C_max + b / 2C_min); the tank's offset from the plan is
-    off = x* - (balance - nominal) * dC, and its edges at `balance` are the plan edges moved by x*.
+    x* = (a + b - 2) / (a / 2C_max + b / 2C_min); the tank's offset from the design is
+    off = x* - (balance - nominal) * dC, and its edges at `balance` are the design edges moved by x*.
     The readings follow by the first-order equation f(balance) = f_read (1 - (balance - code_now) s)."""
     a = PLAN["f_lo_hz"] / PLAN["f_cover_lo_hz"]
     b = PLAN["f_hi_hz"] / PLAN["f_cover_hi_hz"]
@@ -48,7 +51,7 @@ def true_margin(f_lo, f_hi, code_now, code):
     return min(1 - lo / PLAN["f_cover_lo_hz"], hi / PLAN["f_cover_hi_hz"] - 1)
 
 
-def test_constants_are_the_plan():
+def test_constants_match_the_cases():
     assert tr.C_MAX == PLAN["c_max_f"] and tr.C_MIN == PLAN["c_min_f"]
     assert tr.TRIM_STEP == PLAN["trim_step_f"] and tr.CODE_NOMINAL == PLAN["code_nominal"]
     assert (tr.F_COVER_LO, tr.F_COVER_HI) == (PLAN["f_cover_lo_hz"], PLAN["f_cover_hi_hz"])

@@ -29,43 +29,44 @@ the band-select logic are on the open list (signoff/pending).
 ## Results
 
 The figures below come from one run: `.ci/run` (`make test`) in a fresh clone of commit
-RUNCOMMIT with an empty HOME, on 2026-12-25, which ended with every configuration SIGNOFF PASS
+6d8d9fd with an empty HOME, on 2026-12-25, which ended with every configuration SIGNOFF PASS
 or SIGNOFF OPEN and the planted faults caught. In every whole-macro figure the core, varactor,
 capacitor array and band switch are their extracted layouts (capacitance only, fingers
 merged), while the tail, buffer and inductors are schematic, so signoff calls these netlists
-"schematic of tail, buffer". "Worst" is the worst of the five corners (tt; ss_cold and ss_hot
-at 1.62 V, -40 and 85 C; ff_cold and ff_hot at 1.98 V), after one trim at 27 C and 1.8 V.
-Nothing here comes from the Python model, which is not built yet.
+"schematic of tail, buffer"; the Source column says "extracted blocks" for them. "Worst" is
+the worst of the five corners (tt; ss_cold and ss_hot at 1.62 V, -40 and 85 C; ff_cold and
+ff_hot at 1.98 V), after one trim at 27 C and 1.8 V. Nothing here comes from the Python
+model, which is not built yet.
 
-| Row (specification) | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| Coverage, lowest frequency after trim | <= 1100 MHz | 1048.5 MHz | 1076.4 MHz (ff_cold) | met |
-| Coverage, highest frequency after trim | >= 1900 MHz | 1994.4 MHz | 1958.8 MHz (ff_cold) | met |
-| Overlap, adjacent sampled codes and the two bands | >= 20 MHz | 63.0 MHz | 55.1 MHz (ff_cold) | met |
-| Kvco spread over 0.3 to 1.5 V | <= 4.0 (stretch 3.4) | 3.14 | 3.67 (ss_hot) | met; stretch missed at ss_hot |
-| Differential tank swing, least | >= 0.6 V | 0.909 V | 0.703 V (ff_hot) | met |
-| Differential tank swing, largest | <= 1.6 V | 1.218 V | 1.316 V (ss_cold) | met |
-| Buffer output into 100 fF, peak a side | >= 0.2 V | 0.346 V | 0.264 V (ff_hot) | met |
-| Start-up to 90% after enable, code 15, both bands | <= 200 ns | 55.5 ns | 96.3 ns (ss_cold) | met |
-| Supply current, largest over the sampled codes | <= 9 mA (tt) | 6.40 mA | | met |
-| Monotonic: 32 settings at vtune 0.9 V, reversals | 0 (tt) | 0 | | met |
-| MSB overlap under mismatch, 8 fixed-seed samples | >= 20 MHz (tt) | 80.0 MHz (least sample) | | met |
-| Model agreement with transistors | <= 1% | not measured | | open: no model yet |
-| Model coverage, overlap and phase noise rows | see limits | not measured | | open: no model bench yet |
-| Band-select logic bench, reset test and flow slack | see limits | not measured | | open: no logic yet |
-| Before trim, at the nominal trim code 4 (quoted) | none | 1037.9 to 1947.7 MHz | 995.4 (ss_hot) to 2028.8 MHz (ff_hot) | printed |
+| Row (specification) | Limit | tt | Worst (corner) | Status | Source |
+|---|---|---|---|---|---|
+| Coverage, lowest frequency after trim | <= 1100 MHz | 1048.5 MHz | 1076.4 MHz (ff_cold) | met | extracted blocks |
+| Coverage, highest frequency after trim | >= 1900 MHz | 1994.4 MHz | 1958.8 MHz (ff_cold) | met | extracted blocks |
+| Overlap, adjacent sampled codes and the two bands | >= 20 MHz | 63.0 MHz | 55.1 MHz (ff_cold) | met | extracted blocks |
+| Kvco spread over 0.3 to 1.5 V | <= 4.0 (stretch 3.4) | 3.14 | 3.67 (ss_hot) | met; stretch missed at ss_hot | extracted blocks |
+| Differential tank swing, least | >= 0.6 V | 0.909 V | 0.703 V (ff_hot) | met | extracted blocks |
+| Differential tank swing, largest | <= 1.6 V | 1.218 V | 1.316 V (ss_cold) | met | extracted blocks |
+| Buffer output into 100 fF, peak a side | >= 0.2 V | 0.346 V | 0.264 V (ff_hot) | met | extracted blocks |
+| Start-up to 90% after enable, code 15, both bands | <= 200 ns | 55.5 ns | 96.3 ns (ss_cold) | met | extracted blocks |
+| Supply current, largest over the sampled codes | <= 9 mA (tt) | 6.40 mA | | met | extracted blocks |
+| Monotonic: 32 settings at vtune 0.9 V, reversals | 0 (tt) | 0 | | met | extracted blocks |
+| MSB overlap under mismatch, 8 fixed-seed samples | >= 20 MHz (tt) | 80.0 MHz (least sample) | | met | extracted blocks |
+| Model agreement with transistors | <= 1% | not measured | | open: no model yet | not run |
+| Model coverage, overlap and phase noise rows | see limits | not measured | | open: no model bench yet | not run |
+| Band-select logic bench, reset test and flow slack | see limits | not measured | | open: no logic yet | not run |
+| Before trim, at the nominal trim code 4 (quoted) | none | 1037.9 to 1947.7 MHz | 995.4 (ss_hot) to 2028.8 MHz (ff_hot) | printed | extracted blocks |
 
 Coverage after trim keeps at least 2.1% at the low edge and 3.1% at the high edge at every
 corner. The trim procedure picks code 1 at both slow corners, 3 at tt and 5 at both fast
 corners, so a code stays in reserve at both ends. The project's own rows, in
 signoff/isstune.toml, are listed next.
 
-| Row (project) | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| Device stress, tune points: largest \|Vgs\|, \|Vgd\|, \|Vds\| | <= 1.98 V | 1.867 V | 1.981 V (ff_hot) | missed at ff_cold and ff_hot by under 1 mV: open, three attempts |
-| Device stress through enable and start-up | <= 1.98 V | 1.817 V | 1.996 V (ff_cold) | missed at ff_cold and ff_hot: open, three attempts |
-| vtune monotonic, 7 points at each band end | 0 (tt) | 0 | | met |
-| Frequency settling after a band or MSB step (stretch) | <= 1000 ns | 432 ns | | printed: 386 ns at ss_cold |
+| Row (project) | Limit | tt | Worst (corner) | Status | Source |
+|---|---|---|---|---|---|
+| Device stress, tune points: largest \|Vgs\|, \|Vgd\|, \|Vds\| | <= 1.98 V | 1.867 V | 1.981 V (ff_hot) | missed at ff_cold and ff_hot by under 1 mV: open, three attempts | extracted blocks |
+| Device stress through enable and start-up | <= 1.98 V | 1.817 V | 1.996 V (ff_cold) | missed at ff_cold and ff_hot: open, three attempts | extracted blocks |
+| vtune monotonic, 7 points at each band end | 0 (tt) | 0 | | met | extracted blocks |
+| Frequency settling after a band or MSB step (stretch) | <= 1000 ns | 432 ns | | printed: 386 ns at ss_cold | extracted blocks |
 
 Each drawn block also has its own configuration (kind analog), signed off on its extracted
 layout at tt, ss_hot and ff_cold with DRC (KLayout and Magic) and LVS (netgen), in the same run.
@@ -103,7 +104,7 @@ make plots      # datasheet plots from the last signoff run and the drawn core a
 `make run` prints every figure of the tune bench and then ends with make's Error 1: the bench
 has no model_agreement figure until the Python model exists, so `signoff sim` exits non-zero.
 
-`.ci/run` installs what the tests use and runs `make test`. On 8 cores it took CIWALL minutes
+`.ci/run` installs what the tests use and runs `make test`. On 8 cores it took 20 minutes
 of wall time. The CPU count is about 90 minutes: the tune bench runs 26 points of about 10 s
 each at 5 corners and 4 crossings (about 39 minutes); the start-up bench runs three 300 ns
 transients of about 1 minute each at 5 corners, and again for the planted fault (about 32
