@@ -7,7 +7,6 @@ here, at run time, rather than included from a file made at build time."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -40,12 +39,7 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     text, names = deck_text(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
     (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as out:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    log = (folder / "run.log").read_text(errors="replace")
-    bad = [ln for ln in log.split("\n") if re.search(r"(?i)^\s*(error|fatal)|timestep too small|aborted", ln)]
-    if done.returncode or bad:
-        raise vcosim.SimError(f"ngspice failed on run.sp (exit {done.returncode}): {bad[:2]}")
+    log = vcosim.ngspice(folder / "run.sp", folder / "run.log")
     for tag, k in re.findall(r"(?m)^stress_(\w+)_pair (\d+)", log):
         print(f"largest stress of {tag} at {names[int(k)]}", file=sys.stderr)
     os.chdir(folder)

@@ -180,19 +180,27 @@ def deck(points, header, netlist, vsup, temp=None, folder=Path(".")):
     return "\n".join(lines) + "\n", list(pairs.values())
 
 
+def ngspice(deck_path, log_path):
+    """Run one deck in batch in its own folder; return the log's text. Raise SimError on a
+    non-zero exit or an error, fatal, time-step or abort line in the log."""
+    deck_path, log_path = Path(deck_path), Path(log_path)
+    with open(log_path, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=out, stderr=subprocess.STDOUT,
+                              cwd=deck_path.parent)
+    text = log_path.read_text(errors="replace")
+    bad = [ln for ln in text.split("\n") if re.search(r"(?i)^\s*(error|fatal)|timestep too small|aborted", ln)]
+    if done.returncode or bad:
+        raise SimError(f"ngspice failed on {deck_path.name} (exit {done.returncode}): {bad[:2]}; see {log_path}")
+    return text
+
+
 def run(points, header, netlist, folder, tag, vsup, temp=None):
     """Run the points; return a Result each. Raise SimError if ngspice or a measure fails."""
     folder = Path(folder)
     text, names = deck(points, header, netlist, vsup, temp, folder)
     path = folder / f"{tag}.sp"
     path.write_text(text)
-    log = folder / f"{tag}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    logtext = log.read_text(errors="replace")
-    bad = [ln for ln in logtext.split("\n") if re.search(r"(?i)^\s*(error|fatal)|timestep too small|aborted", ln)]
-    if done.returncode or bad:
-        raise SimError(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    logtext = ngspice(path, folder / f"{tag}.log")
     stress = {int(k): (float(v), int(at)) for k, v, at in
               re.findall(r"(?m)^point (\d+) stress_v = (\S+) at (\d+)", logtext)}
     results = []

@@ -143,7 +143,8 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - Extracted netlists keep every finger as a device and may triple a tune point's time,
        taking CI past 120 minutes on two cores.
      - serious
-     - One extracted point timed first: 28 s against 9 s on the schematic (ff_cold). The
+     - One extracted point timed first: 28 s against 9 s on the schematic (scratch runs of
+       the tune bench at ff_cold). The
        whole-macro benches simulate the extracted blocks with parallel fingers merged
        (isstune/netlist.py, signoff's extracted key): about 11 s a point, within 0.16% in
        frequency of the unmerged netlist at three points.

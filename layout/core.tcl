@@ -138,19 +138,24 @@ set resistor_x    35.5
 
 set unit_params [dict create w $finger_width l 0.15 nf 1 guard 0]
 
+# one pair as A B B A units between two end dummies; returns the centres a, b, d
+proc quad {generator a b dummy_name y nf} {
+    lassign [row_centres $nf] a_x b_x d_x
+    unit $generator ${a}a [expr {-$a_x}] $y $nf down
+    unit $generator ${b}a [expr {-$b_x}] $y $nf up
+    unit $generator ${b}b $b_x           $y $nf up
+    unit $generator ${a}b $a_x           $y $nf down
+    dummy $generator ${dummy_name}1 [expr {-$d_x}] $y
+    dummy $generator ${dummy_name}2 $d_x           $y
+    return [list $a_x $b_x $d_x]
+}
+
 # ==== NMOS pair ===============================================================
 # A units are MN1 (drain tp, gate tn), B units MN2 (drain tn, gate tp).
 
-lassign [row_centres $nmos_nf] a_x b_x d_x
 set y $nmos_y
+lassign [quad nfet_01v8 MN1 MN2 MND $y $nmos_nf] a_x b_x d_x
 set nmos_edge [expr {$a_x + [unit_half $nmos_nf]}]
-
-unit nfet_01v8 MN1a [expr {-$a_x}] $y $nmos_nf down
-unit nfet_01v8 MN2a [expr {-$b_x}] $y $nmos_nf up
-unit nfet_01v8 MN2b $b_x           $y $nmos_nf up
-unit nfet_01v8 MN1b $a_x           $y $nmos_nf down
-dummy nfet_01v8 MND1 [expr {-$d_x}] $y
-dummy nfet_01v8 MND2 $d_x           $y
 
 # substrate ring
 set ring_x [expr {$d_x + [unit_half 2] + 0.4}]
@@ -182,16 +187,9 @@ foreach cx [list [expr {-$b_x}] $b_x] {
 # ==== PMOS pair ===============================================================
 # A units are MP1 (drain tp, gate gp1), B units MP2 (drain tn, gate gp2).
 
-lassign [row_centres $pmos_nf] a_x b_x d_x
 set y $pmos_y
+lassign [quad pfet_01v8 MP1 MP2 MPD $y $pmos_nf] a_x b_x d_x
 set pmos_edge [expr {$a_x + [unit_half $pmos_nf]}]
-
-unit pfet_01v8 MP1a [expr {-$a_x}] $y $pmos_nf down
-unit pfet_01v8 MP2a [expr {-$b_x}] $y $pmos_nf up
-unit pfet_01v8 MP2b $b_x           $y $pmos_nf up
-unit pfet_01v8 MP1b $a_x           $y $pmos_nf down
-dummy pfet_01v8 MPD1 [expr {-$d_x}] $y
-dummy pfet_01v8 MPD2 $d_x           $y
 
 # n-well and its tap ring
 set ring_x [expr {$d_x + [unit_half 2] + 0.4}]

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+bandsw.sch   resonator band switch between the L2 halves
+--------------------------------------------------------------------------------} -600 -670 0 0 0.3 0.3 {}
 T {bandsw: the resonator switch between the inner ends of the two L2 halves, la - Cb - switch - Cb - lb.
 band = 1: switch on, L2 across L1 (high band). band = 0: switch off (low band).
 It sits at L2's virtual ground, so its gate drive holds at any tank swing.} -600 -520 0 0 0.3 0.3 {}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+core.sch   complementary cross-coupled core of the tank
+--------------------------------------------------------------------------------} -320 -470 0 0 0.3 0.3 {}
 T {core: complementary cross-coupled negative-resistance core of the tank.
 NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates held at 0 V
 through res_high_po, so top (the tail's output) sits one PMOS Vsg above ground

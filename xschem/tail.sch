@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+tail.sch   PMOS tail mirror, enable and band legs
+--------------------------------------------------------------------------------} -400 -630 0 0 0.3 0.3 {}
 T {tail: PMOS tail current source of the core, fed from iref.
 iref (50 uA) into an NMOS diode; an x8 NMOS pre-mirror (0.4 mA) drives the PMOS diode, so the
 PMOS gates slew fast after en. Leg A (2.6 mA) always on; leg B (1.7 mA) when band = 1, by its own

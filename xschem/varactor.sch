@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+varactor.sch   PMOS inversion-mode varactor pair
+--------------------------------------------------------------------------------} -400 -710 0 0 0.3 0.3 {}
 T {varactor: inversion-mode PMOS pair. n-well at vdd, so the device never accumulates: C rises
 monotonically with vtune (more inversion). Source and drain at vtune; gates MIM-coupled to the
 tank and biased low through res_high_po, which puts the C-V edge in the window (1.0 to 1.3 V).} -400 -560 0 0 0.3 0.3 {}

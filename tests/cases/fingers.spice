@@ -1,3 +1,7 @@
+* Isstune netlist-merge test case
+*--------------------------------------------------------------------------------
+* fingers.spice   parallel fingers for isstune/netlist.py
+*--------------------------------------------------------------------------------
 * three fingers of one nfet (the second drawn the other way round), a shorted dummy,
 * a second device on other nets, a capacitor and a resistor
 .subckt pair a b g vss

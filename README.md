@@ -105,12 +105,12 @@ make plots      # datasheet plots from the last signoff run and the drawn core a
 has no model_agreement figure until the Python model exists, so `signoff sim` exits non-zero.
 
 `.ci/run` installs what the tests use and runs `make test`. On 8 cores it took 20 minutes
-of wall time (1228 s). The CPU count is about 90 minutes: the tune bench runs 26 points of about 10 s
-each at 5 corners and 4 crossings (about 39 minutes); the start-up bench runs three 300 ns
-transients of about 1 minute each at 5 corners, and again for the planted fault (about 32
-minutes); the sweep (46 points) and MSB benches (8 samples of 8 points) take about
-17 minutes; layout, extraction and the four blocks' DRC, LVS and benches take about 3 minutes.
-On 2 cores expect about 50 minutes.
+of wall time (1228 s). The CPU count is about 90 minutes, from the file times of that run:
+the tune bench runs 26 points of about 10 s each at 5 corners and 4 crossings (about
+39 minutes); the start-up bench runs three 300 ns transients of about 1 minute each at
+5 corners, and again for the planted fault (about 32 minutes); the sweep (46 points) and MSB
+benches (8 samples of 8 points) take about 17 minutes; layout, extraction and the four
+blocks' DRC, LVS and benches take about 3 minutes. On 2 cores expect about 50 minutes.
 
 ## Repository
 

@@ -110,7 +110,7 @@ final run, whose figures the README reports with its commit.
 
 ## Extracted tune points three times slower
 - **Failed:** with the core, varactor and band switch extracted, a tune point took 28 s against
-  9 s on the schematic (ff_cold), which would have put CI near two hours on two cores.
+  9 s on the schematic (ff_cold, scratch runs of the tune bench), which would have put CI near two hours on two cores.
 - **Cause:** Magic's extraction gives every finger its own device, so the core's four devices
   became 88 and the varactor's ten became 120.
 - **Fix:** the whole-macro benches simulate the extracted netlists with parallel fingers merged
