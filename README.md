@@ -29,7 +29,7 @@ the band-select logic are on the open list (signoff/pending).
 ## Results
 
 The figures below come from one run: `.ci/run` (`make test`) in a fresh clone of commit
-9d22c87 with an empty HOME, on 2026-12-25, which ended with every configuration SIGNOFF PASS
+6cb93a3 with an empty HOME, on 2026-12-25, which ended with every configuration SIGNOFF PASS
 or SIGNOFF OPEN and the planted faults caught. In every whole-macro figure the core, varactor,
 capacitor array and band switch are their extracted layouts (capacitance only, fingers
 merged), while the tail, buffer and inductors are schematic, so signoff calls these netlists
@@ -104,8 +104,8 @@ make plots      # datasheet plots from the last signoff run and the drawn core a
 `make run` prints every figure of the tune bench and then ends with make's Error 1: the bench
 has no model_agreement figure until the Python model exists, so `signoff sim` exits non-zero.
 
-`.ci/run` installs what the tests use and runs `make test`. On 8 cores it took 20 minutes
-of wall time (1228 s). The CPU count is about 90 minutes, from the file times of that run:
+`.ci/run` installs what the tests use and runs `make test`. On 8 cores it took 19 minutes
+of wall time (1110 s; 1228 s in an earlier run of the same benches). The CPU count is about 90 minutes, from the file times of that run:
 the tune bench runs 26 points of about 10 s each at 5 corners and 4 crossings (about
 39 minutes); the start-up bench runs three 300 ns transients of about 1 minute each at
 5 corners, and again for the planted fault (about 32 minutes); the sweep (46 points) and MSB

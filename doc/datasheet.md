@@ -36,7 +36,7 @@ outside the drawn core.
 | core | NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates biased at 0 V through 25 kOhm, n-well at top; drawn as ABBA quads with end dummies and guard rings | NMOS 160/0.15 um, PMOS 160/0.15 um, 1.6 pF coupling |
 | tail | iref into an NMOS diode, x8 pre-mirror (0.4 mA) into a PMOS diode; PMOS leg A 2.6 mA always, leg B 1.7 mA in the high band; nbias for the buffer; 4 pF MIM on top; en slowed by 100 kOhm and 0.2 pF; 4 pF holding leg B's off gate; a 20 um long PMOS holding top up while disabled | L = 0.5 um legs, 840 and 550 um |
 | varactor | inversion-mode pfet pair, n-well at vdd, S/D at vtune, gates MIM-coupled (nine 24.07 um MIMs a side, 10.5 pF) and biased at 0.1 V; halves mirrored | 5 x 132/0.5 um a side |
-| capbank | 15 LSB units (MIM - nfet - MIM, switch at the virtual ground), 7 trim units, fixed cfix 0.20 pF; switch nodes at vdd/20 on, vdd/2 off; inverter drivers behind 20 kOhm gate resistors; common-centroid array in a ring of dummy units | LSB 0.143 pF, trim step 0.12 pF (extracted, tt: the array's own configuration in the CI run of 9d22c87) |
+| capbank | 15 LSB units (MIM - nfet - MIM, switch at the virtual ground), 7 trim units, fixed cfix 0.20 pF; switch nodes at vdd/20 on, vdd/2 off; inverter drivers behind 20 kOhm gate resistors; common-centroid array in a ring of dummy units | LSB 0.143 pF, trim step 0.12 pF (extracted, tt: the array's own configuration in the CI run of 6cb93a3) |
 | bandsw | the resonator switch between the L2 halves through two 25 pF DC blocks (sixteen 27.8 um MIMs each); 20 um pull-downs to vdd/20 on when band = 1 or en = 0; off-state nodes at vdd/2; drivers behind RC gate isolation | 600/0.15 um switch, about 0.42 pF across it off (extracted, tt: a block run of the off branch with the DC blocks taken out) |
 | buffer | two NMOS source followers, gates MIM-coupled and biased from a replica, nfet sinks of 0.8 mA mirrored from nbias | 48/0.15 um followers |
 
