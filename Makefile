@@ -5,10 +5,13 @@
 #   make layout    Magic Tcl scripts in layout/ -> build/layout/*.gds
 #   make extracted each drawn block extracted by signoff, fingers merged -> build/merged/*.spice
 #   make run       the main job: bench tune at the typical corner
+#   make model     the model bench at the typical corner
+#   make logic     the band-select bench and reset test at the typical corner
+#   make flow      the band-select logic through the stock OpenROAD flow
 #   make crossings every bench of signoff/crossings.toml at every crossing (outside CI)
 #   make test      pytest, then signoff run on each configuration in signoff/, then the open list
 #   make plots     datasheet plots from the last signoff run and the drawn core and array
-#                  (needs matplotlib, and KLayout's Python in PYTHON_EXE; outside CI)
+#                  (matplotlib, and KLayout's Python in PYTHON_EXE; outside CI)
 #   make lock      copy the specification's locked files into the project (outside CI)
 
 SHELL := /bin/bash
@@ -20,7 +23,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist layout extracted crossings run test pytest signoff pending plots lock clean
+.PHONY: all netlist layout extracted crossings run model logic flow test pytest signoff pending plots lock clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -64,6 +67,15 @@ run: netlist extracted
 	done; wait $$pid; status=$$?; \
 	echo "tune tt: $$(ls $(RUN_DIR)/*.txt 2>/dev/null | wc -l) points done"; exit $$status
 
+model: netlist extracted
+	signoff sim signoff/isstune.toml model --corner tt
+
+logic: netlist extracted
+	signoff sim signoff/isstune.toml logic --corner tt
+
+flow:
+	signoff sim signoff/isstune.toml flow
+
 # One bench at a time: two runs of one bench in one tree share a folder.
 CROSSINGS := $(shell sed -n 's/^name *= *"\([a-z_]*\)" *\#*.*/\1/p' signoff/crossings.toml | head -6)
 CROSS_BENCHES := core_gm ratio ron capbank_lsb tune
@@ -90,9 +102,10 @@ pending:
 test: pytest signoff pending
 
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+RUN_LABEL = signoff run signoff/isstune.toml, commit $$(git rev-parse --short HEAD)
 plots: layout
-	$(PYTHON) doc/plot_tune.py build/signoff/isstune/spec/tune/tt/tune_points.csv doc/tune_tt.png \
-	  "signoff run signoff/isstune.toml, tt, commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plot_tune.py build/signoff/isstune/spec/tune/tt/tune_points.csv doc/tune_tt.png "$(RUN_LABEL), tt"
+	$(PYTHON) doc/plot_datasheet.py build/signoff/isstune/spec doc "$(RUN_LABEL)"
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/core.gds doc/layout_core.png
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/capbank.gds doc/layout_capbank.png
 

@@ -2,13 +2,10 @@
 *--------------------------------------------------------------------------------
 * bandswitch.sp   settling after a band step and an MSB step
 *--------------------------------------------------------------------------------
-* Code 0 (b3 low), trim code 4 (nominal), vtune 0.9 V; the oscillator runs from an
-* initial differential condition near its settled swing. At 100 ns one control input
-* steps through 1 kOhm with a 50 ps edge: in the first transient band (0 -> 1, low to high
-* band), in the second b3 (code 0 -> 8, low band). Each runs 700 ns. The post script
-* (benches/bandswitch_post.py) takes the frequency of every cycle from the zero crossings
-* and prints settle_ns: the later of the two times after the step after which the
-* frequency stays within 1 MHz of its final value (mean of the last 100 ns).
+* The tank starts near its settled swing (.ic) rather than from a kick, so no
+* start-up runs into the step at 100 ns.
+
+* ---- macro, supply and loads ----
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/isstune.spice
 
@@ -17,11 +14,12 @@ rsup vdd_s vdd 0.1
 iref 0 iref 50u
 rref iref 0 1meg
 xdut vdd 0 iref en band b3 b2 b1 b0 t2 t1 t0 vtune outp outn isstune
-* Each buffer output drives a 100 fF divider input.
+* divider inputs, 100 fF each
 cdivp outp 0 100f
 cdivn outn 0 100f
 
-* mode = 0: band steps; mode = 1: b3 steps.
+* ---- controls ----
+* mode 0: band steps 0 -> 1; mode 1: b3 steps, code 0 -> 8
 .param mode=0
 ven en_s 0 {vdd}
 ren en_s en 1k
@@ -29,6 +27,7 @@ vband band_s 0 pwl(0 0 100n 0 100.05n {vdd*(1-mode)})
 rband band_s band 1k
 vb3 b3_s 0 pwl(0 0 100n 0 100.05n {vdd*mode})
 rb3 b3_s b3 1k
+* code 0 before the step, trim code 4 (nominal), vtune 0.9 V
 vb2 b2_s 0 0
 rb2 b2_s b2 1k
 vb1 b1_s 0 0
@@ -46,13 +45,17 @@ rvtune vtune_s vtune 1k
 
 .ic v(xdut.tp)=0.6175 v(xdut.tn)=0.5825
 
+* ---- transients ----
 .control
 set num_threads=1
 set wr_vecnames
 option numdgt=12
 save v(xdut.tp) v(xdut.tn)
+* band step
 tran 10p 700n 0 10p
 wrdata bandswitch_band.txt v(xdut.tp) v(xdut.tn)
+
+* MSB step
 destroy all
 alterparam mode=1
 reset

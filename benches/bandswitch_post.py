@@ -1,9 +1,6 @@
-"""Post script of bench bandswitch: frequency settling after a band step and an MSB step.
-
-Reads bandswitch_band.txt and bandswitch_b3.txt from the run's folder (benches/
-bandswitch.sp writes them) and prints settle_ns (the later of the two), settle_band_ns,
-settle_b3_ns and the final frequencies f_band_mhz, f_b3_mhz.
-"""
+# ------------------------------------------------------------------------------
+# bandswitch_post.py   settling after a band step and an MSB step
+# ------------------------------------------------------------------------------
 
 import os
 import sys
@@ -12,12 +9,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from isstune import measure  # noqa: E402
 
-T_STEP = 100e-9       # s, the control step in the deck
-TOLERANCE = 1e6       # Hz, well inside the band select's 3.25 MHz count resolution
-FINAL_WINDOW = 100e-9  # s
+T_STEP = 100e-9        # s, the control step in the deck
+TOLERANCE = 1e6        # Hz, well inside the band select's 3.25 MHz count resolution
+FINAL_WINDOW = 100e-9  # s, end of the run over which the final frequency is taken
 
 
 def settle(folder, tag):
+    """(settling time after T_STEP, final frequency) of one transient, from the frequency of
+    every cycle."""
     data = measure.read_wrdata(folder / f"bandswitch_{tag}.txt", ["tp", "tn"])
     tc, fc = measure.cycle_frequencies(data["t"], data["tp"] - data["tn"])
     return measure.settling_time(tc, fc, T_STEP, TOLERANCE, FINAL_WINDOW)

@@ -1,13 +1,8 @@
 # ------------------------------------------------------------------------------
 # msb.py   MSB overlap under mismatch, command bench
 # ------------------------------------------------------------------------------
-"""Bench msb: overlap at the MSB transitions of both bands under mismatch (signoff command
-bench, typical corner, one fixed-seed mismatch sample a run).
-
-Codes 7 and 8 in both bands at vtune 0.3 and 1.5 V, trim code 4 (nominal): overlap_mhz is the
-smaller of the two bands' overlaps of code 7's and code 8's tuning ranges. The sample's
-mismatch comes with the header that signoff writes for the seed.
-"""
+"""One fixed-seed mismatch sample a run; its mismatch comes in the header that signoff writes
+for the seed, not from this script."""
 
 import os
 import sys
@@ -24,8 +19,10 @@ TRIM = 4                       # the nominal trim code
 def main():
     env = vcosim.environment()
     folder, vdd = Path(env["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    # codes 7 and 8, both vtune ends, both bands
     points = [Point(band, code, TRIM, v) for band in (0, 1) for code in (7, 8) for v in (0.3, 1.5)]
     f = {r.point: r.f_hz for r in vcosim.run(points, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, "msb", vdd)}
+    # MSB overlap of each band
     overlaps = [measure.overlap((f[Point(band, 7, TRIM, 1.5)], f[Point(band, 7, TRIM, 0.3)]),
                                 (f[Point(band, 8, TRIM, 1.5)], f[Point(band, 8, TRIM, 0.3)])) for band in (0, 1)]
     print(f"overlap_mhz = {min(overlaps) / 1e6:.6g}")

@@ -37,11 +37,14 @@ def deck_text(header, netlist, vdd):
 def main():
     env = vcosim.environment()
     folder = Path(env["SIGNOFF_DIR"])
+    # deck with this run's stress lines
     text, names = deck_text(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
     (folder / "run.sp").write_text(text)
     log = vcosim.ngspice(folder / "run.sp", folder / "run.log")
+    # worst stress pair of each transient
     for tag, k in re.findall(r"(?m)^stress_(\w+)_pair (\d+)", log):
         print(f"largest stress of {tag} at {names[int(k)]}", file=sys.stderr)
+    # figures
     os.chdir(folder)
     startup_post.main()
 

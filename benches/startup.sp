@@ -2,12 +2,11 @@
 *--------------------------------------------------------------------------------
 * startup.sp   enable from a small kick, both bands, code 15
 *--------------------------------------------------------------------------------
+* Code 15 at vtune 1.5 V is each band's slowest start (most C, least swing, and the
+* high band's least Rp). The low band also starts at 0.9 V, where the tank's
+* common-mode step at enable reaches the off band switch through its DC blocks.
 
-* Code 15 holds the most C and, in the high band, the least Rp; vtune 1.5 V is the
-* lowest-swing setting of each band, so the two 1.5 V transients are the slowest
-* starts. The low band also starts at vtune 0.9 V, where the tank's common-mode step
-* at enable reaches the off band switch through its DC blocks. The tank nodes start
-* 1 mV apart (0.5 mV a side).
+* ---- macro, supply and loads ----
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/isstune.spice
 
@@ -16,10 +15,12 @@ rsup vdd_s vdd 0.1
 iref 0 iref 50u
 rref iref 0 1meg
 xdut vdd 0 iref en band b3 b2 b1 b0 t2 t1 t0 vtune outp outn isstune
-* Each buffer output drives a 100 fF divider input.
+* divider inputs, 100 fF each
 cdivp outp 0 100f
 cdivn outn 0 100f
 
+* ---- controls ----
+* en rises at 1 ns
 ven en_s 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_s en 1k
 * band and vtune, set for each transient
@@ -44,13 +45,15 @@ rt0 t0_s t0 1k
 vvtune vtune_s 0 {vtunev}
 rvtune vtune_s vtune 1k
 
+* kick: tank nodes 1 mV apart
 .ic v(xdut.tp)=0.0005 v(xdut.tn)=-0.0005
 
+* ---- transients ----
 .control
 set num_threads=1
 set wr_vecnames
 option numdgt=12
-* device stress: benches/startup.py types the lines for every MOSFET node here
+* stress lines, typed in at run time by startup.py
 *STRESS_SAVE
 save v(xdut.tp) v(xdut.tn) v(xdut.top)
 * low band, vtune 0.9 V

@@ -1,11 +1,8 @@
 # ------------------------------------------------------------------------------
 # startup_post.py   start-up time, frequency and stress of the start-up bench
 # ------------------------------------------------------------------------------
-"""Reads the three transients that benches/startup.sp writes in the run's folder. t90 is
-counted from the en edge at 1 ns on the per-cycle peak of the differential tank voltage,
-whose final value is the mean over the last 50 ns. A transient whose oscillator has not
-started by the end of the run gets the run's length after the en edge as its t90: a lower
-bound, which misses the row."""
+"""An oscillator that has not started by the end of the run gets the run's length after the
+en edge as its t90: a lower bound that still fails the t90 limit."""
 
 import os
 import re
@@ -15,9 +12,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from isstune import measure  # noqa: E402
 
-T_EN = 1e-9          # s, en edge in the deck
+T_EN = 1e-9           # s, en edge in the deck
 FINAL_WINDOW = 50e-9  # s, end of the run over which the final amplitude is taken
-START_FLOOR = 0.02   # V, differential peak below which the oscillator has not started
+START_FLOOR = 0.02    # V, differential peak below which the oscillator has not started
 
 
 def band(folder, tag):

@@ -1,21 +1,10 @@
 # ------------------------------------------------------------------------------
 # tune.py   coverage, overlap, Kvco, swing after trim
 # ------------------------------------------------------------------------------
-"""Bench tune: coverage, overlap, Kvco spread, swing, output and current of the whole macro
-on transistors, after one production trim at 27 C and 1.8 V (signoff command bench, every
-corner).
-
-1. Trim readings at 27 C and 1.8 V at the nominal trim code: the buffer frequency at the
-   low band's bottom edge (code 15, vtune 1.5 V) and the high band's top edge (code 0,
-   vtune 0.3 V). isstune.trim picks the trim code from them.
-2. At the corner's temperature and supply: the two edges again at the nominal trim code
-   (quoted before trim), then the 24 sampled points after trim: codes 0, 1, 7, 8, 14, 15
-   in both bands at vtune 0.3 and 1.5 V.
-
-Prints, as name = number: f_min_mhz, f_max_mhz, overlap_mhz, kvco_spread, swing_min_v,
-swing_max_v, out_min_v, idd_ma, f_min_pretrim_mhz, f_max_pretrim_mhz, trim_code and
-stress_max_v. Every figure comes from this run's ngspice transients at this corner.
-"""
+"""The trim readings are taken at 27 C and 1.8 V and the trim code is picked with the
+sensitivities of this corner's model, built from this run's own block simulations; the model
+is then held to the 24 points after trim (model_err_pct). Every figure comes from this run's
+ngspice output at this corner."""
 
 import csv
 import os
@@ -25,9 +14,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vcosim  # noqa: E402
 from vcosim import Point  # noqa: E402
-from isstune import measure, trim  # noqa: E402
+from isstune import measure, spice, trim  # noqa: E402
+from isstune import model as tank  # noqa: E402
+from isstune.blocks import BlockError  # noqa: E402
 
-CODES = (0, 1, 7, 8, 14, 15)   # band ends and MSB transitions (specification, coverage)
+CODES = (0, 1, 7, 8, 14, 15)   # band ends and MSB transitions
 V_LO, V_HI = 0.3, 1.5          # V, tuning range
 TRIM_NOMINAL = trim.CODE_NOMINAL
 T_TRIM, VDD_TRIM = 27, 1.8     # the production trim's conditions
@@ -47,15 +38,20 @@ def main():
     folder, vdd = Path(env["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
 
-    # 1. Production trim at 27 C and 1.8 V, readings from the buffer outputs.
+    # ---- this corner's model, from block simulations ----
+    model = tank.build(header, netlist, folder / "model", vdd, None, corner_temp=float(os.environ["SIGNOFF_TEMP"]),
+                       vtunes=(V_LO, V_HI))
+    sensitivities = trim.ModelEdges(*model.model_edges())
+
+    # ---- production trim at 27 C and 1.8 V, readings from the buffer outputs ----
     (folder / "points_total").write_text("26\n")   # at most 26 points; the readings share the pre-trim edges' names
     readings = vcosim.run(list(edges(TRIM_NOMINAL)), header, netlist, folder, "trim_readings", VDD_TRIM, T_TRIM)
     f_lo, f_hi = (r.f_out_hz for r in readings)
-    chosen = trim.trim(f_lo, f_hi, TRIM_NOMINAL)
+    chosen = trim.trim(f_lo, f_hi, TRIM_NOMINAL, sensitivities)
     code = chosen.code
     log(f"trim readings at {T_TRIM} C, {VDD_TRIM} V: {f_lo / 1e6:.2f} and {f_hi / 1e6:.2f} MHz; trim code {code}")
 
-    # 2. The corner: pre-trim edges, then every sampled point after trim.
+    # ---- the corner: pre-trim edges, then every sampled point after trim ----
     pre = list(edges(TRIM_NOMINAL))
     after = [Point(band, c, code, v) for band in (0, 1) for c in CODES for v in (V_LO, V_HI)]
     points = list(dict.fromkeys(pre + after))
@@ -64,11 +60,13 @@ def main():
 
     with open(folder / "tune_points.csv", "w", newline="") as out:
         w = csv.writer(out)
-        w.writerow(["band", "code", "trim", "vtune_v", "f_mhz", "swing_v", "out_v", "idd_ma", "stress_v", "stress_at"])
+        w.writerow(["band", "code", "trim", "vtune_v", "f_mhz", "swing_v", "out_v", "idd_ma", "stress_v", "stress_at",
+                    "f_model_mhz"])
         for r in results.values():
             p = r.point
+            f_model = model.f(p.band, p.code, p.trim, p.vtune)
             w.writerow([p.band, p.code, p.trim, p.vtune, f"{r.f_hz / 1e6:.3f}", f"{r.swing_v:.4f}", f"{r.out_v:.4f}",
-                        f"{r.idd_a * 1e3:.4f}", f"{r.stress_v:.4f}", r.stress_at])
+                        f"{r.idd_a * 1e3:.4f}", f"{r.stress_v:.4f}", r.stress_at, f"{f_model / 1e6:.3f}"])
 
     def f(band, c, v, t=code):
         return results[Point(band, c, t, v)].f_hz
@@ -79,6 +77,7 @@ def main():
     least = min([o[0] for o in overlaps] + [band_overlap])
     kvcos = [measure.kvco(f(band, c, V_LO), f(band, c, V_HI), V_LO, V_HI) for band in (0, 1) for c in CODES]
     swept = [results[p] for p in after]
+    model_err = max(abs(model.f(p.band, p.code, p.trim, p.vtune) - results[p].f_hz) / results[p].f_hz for p in after)
     worst = max(results.values(), key=lambda r: r.stress_v)
     log(f"least overlaps: low band {overlaps[0]}, high band {overlaps[1]}, bands {band_overlap / 1e6:.2f} MHz")
     log(f"largest device stress {worst.stress_v:.3f} V at {worst.stress_at} ({worst.point.name})")
@@ -97,6 +96,7 @@ def main():
         "f_min_pretrim_mhz": results[pre[0]].f_hz / 1e6,
         "f_max_pretrim_mhz": results[pre[1]].f_hz / 1e6,
         "trim_code": code,
+        "model_err_pct": 100 * model_err,
         "stress_max_v": worst.stress_v,
     }
     for name, value in figures.items():
@@ -106,6 +106,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (vcosim.SimError, ValueError) as failure:
+    except (spice.SimError, BlockError, tank.ModelError, ValueError) as failure:
         log(f"tune bench failed: {failure}")
         sys.exit(1)

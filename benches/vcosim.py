@@ -11,7 +11,6 @@ inside ngspice. The bench drives vdd through 0.1 Ohm, digital inputs and vtune t
 import dataclasses
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from isstune import measure  # noqa: E402
+from isstune.spice import SimError, ngspice  # noqa: E402,F401
 
 T_STOP = 40e-9      # s, longest point
 T_SAVE = 15e-9      # s, start of the saved window; the last 20 cycles lie after it
@@ -54,9 +54,6 @@ class Result:
     stress_v: float    # largest |Vgs|, |Vgd|, |Vds| of any MOSFET over the saved window
     stress_at: str     # which device and terminals
 
-
-class SimError(RuntimeError):
-    pass
 
 
 def _subckts(text):
@@ -178,20 +175,6 @@ def deck(points, header, netlist, vsup, temp=None, folder=Path(".")):
         lines += [f"echo point {k} stress_v = $&stress_v at $&stress_k", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", list(pairs.values())
-
-
-def ngspice(deck_path, log_path):
-    """Run one deck in batch in its own folder; return the log's text. Raise SimError on a
-    non-zero exit or an error, fatal, time-step or abort line in the log."""
-    deck_path, log_path = Path(deck_path), Path(log_path)
-    with open(log_path, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=deck_path.parent)
-    text = log_path.read_text(errors="replace")
-    bad = [ln for ln in text.split("\n") if re.search(r"(?i)^\s*(error|fatal)|timestep too small|aborted", ln)]
-    if done.returncode or bad:
-        raise SimError(f"ngspice failed on {deck_path.name} (exit {done.returncode}): {bad[:2]}; see {log_path}")
-    return text
 
 
 def run(points, header, netlist, folder, tag, vsup, temp=None):

@@ -26,8 +26,9 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - Frequency plan solved at f with both effects: L2 6.6 nH, C_min 2.71 pF, LSB
        0.143 pF, varactor swing 0.60 pF, 3.5% end margins. On transistors L2 became 6.9 nH
        and the varactor swing 0.77 pF (design failures: band overlap).
-     - tune overlap_mhz at every corner (band overlap included); model bench off-branch
-       and dispersion: pending (model not built).
+     - tune overlap_mhz at every corner (band overlap included); the model bench's tank
+       .ac (L2 branch with its DC blocks and band switch, on and off) solved at f, and
+       model overlap_mhz at every corner, every code.
    * - DR-2
      - Varactor gates DC-coupled with the well on S/D: C-V U-shaped over 0.3-1.5 V, or
        its edge outside the window when cold.
@@ -35,7 +36,8 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - Inversion-mode pair, n-well at vdd, S/D at vtune, gates MIM-coupled and biased
        near 0.25 V.
      - sweep vtune_reversals (project row vtune_monotonic) at tt; model bench
-       cv_reversals at every corner: pending (model not built).
+       cv_reversals at 13 vtune points at every corner (project row cv_monotonic), and the
+       planted fault that ties the n-well to vtune.
    * - DR-3
      - ss_cold, 1.62 V: NMOS + PMOS DC-coupled stack needs about 1.7 V; tail in triode.
      - serious
@@ -59,15 +61,18 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - Pull-down nfets when on (1 kOhm first, 20 um and about 40 Ohm since they also damp
        the nodes' second-harmonic resonance); logic waits >= 1 us after a band change,
        >= 0.2 us after a code change.
-     - bandswitch settle_ns at tt and ss_cold; logic bench with a settling lag: pending
-       (logic not built).
+     - bandswitch settle_ns at tt and ss_cold; logic bench with a 500 ns band and 150 ns
+       code lag, which fails a search whose count window opens earlier than the waits.
    * - DR-7
      - One reading at low band code 0 sends targets between 1.407 and 1.436 GHz to the
        high band, which cannot reach them.
      - serious
-     - Read low band code 0 and high band code 15; nearer reading between them; check the
-       neighbour code after the search.
-     - logic bench, one target every 2 MHz across the boundary: pending (logic not built).
+     - Read low band code 0 and high band code 15; a weighted threshold between them (R2-3);
+       check the neighbour code after the search. The nearer-count neighbour rule missed 18
+       targets at ss_cold, where a code reaches 16 MHz up and 132 MHz down from 0.9 V: the
+       neighbour choice now uses the same reach weighting (design failures: band select).
+     - logic bench at tt and the model bench's bandsel_failures at every corner, one target
+       every 2 MHz across the boundary.
    * - DR-8
      - ss_hot, high band code 15: Rp 135-166 Ohm, swing near 0.6 V.
      - serious
@@ -85,8 +90,8 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - With DR-1's dispersion the top margin fell to 2.2% and the trim hit its end stops.
      - serious
      - 3.5% end margins, 0.10 pF trim step, nominal code 2 (range -0.2/+0.5 pF).
-     - tune trim_code and coverage rows at every corner; model bench trim code per
-       corner: pending (model not built).
+     - tune trim_code and coverage rows at every corner; the model bench's trim code and
+       both margins before and after trim at every corner.
    * - R2-1
      - ff_cold, band 0: en 0 -> 1 lifts the tank's common mode about 0.7 V, Cb passes the
        step to the off switch's S/D, and the swing adds to it: \|Vgd\| near 2.2 V at every
@@ -108,8 +113,9 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - Band select takes en and holds its search until en has been high for a settling
        time measured on transistors (at least 1 us); the logic bench starts before en and
        models start-up.
-     - pending (logic not built); the rule is in the band-select description of the
-       datasheet.
+     - bandsel waits 64 clk_ref cycles (1.23 us at 52 MHz) after en; the logic bench starts
+       before en, models a 200 ns start-up, and fails any search whose first window opens
+       less than 1 us after en.
    * - R2-3
      - The nearer-reading rule takes the high band for a target inside the overlap when
        the low band tunes farther; committed tables can hide a cut overlap.
@@ -117,8 +123,9 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - Threshold between the two readings weighted by each setting's tuning reach, so that
        it falls mid-overlap; every CI run makes the corner tables from the current model
        and fails if one is missing.
-     - pending (logic and model not built); the rule is in the band-select description
-       of the datasheet.
+     - REACH_WEIGHT 57 (of 256) from the typical model's table; the logic and model benches
+       make their tables from their own block simulations in every run; own tables in
+       tests/cases (one with a symmetric varactor) print their misses separately.
    * - DR-11
      - Drawn straps across the off switches eat the band overlap: about 30 fF across the
        600 um band switch and 4.7 fF across each array switch, some 22 MHz at ff_cold.
@@ -137,8 +144,8 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - serious
      - The logic bench makes its own table at tt from its own block simulations; the model
        bench runs the same bench against each corner's table and prints bandsel_failures.
-     - pending (logic and model not built: bandsel_tables); the rule is in the band-select
-       description of the datasheet.
+     - logic.failures at tt; model.bandsel_failures (project row bandsel_corners) at every
+       corner.
    * - DR-13
      - Extracted netlists keep every finger as a device and may triple a tune point's time,
        taking CI past 120 minutes on two cores.
@@ -155,8 +162,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - serious
      - The target is a count of div_clk over the window, computed by the synthesizer from
        its own reference.
-     - pending (logic not built: bandsel_count_target); the rule is in the band-select
-       description of the datasheet.
+     - logic bench at 26 and 52 MHz reference clocks, each target given as its count.
    * - DR-15
      - A trim code in reserve cannot fit with a 0.10 pF step: the slow corners take code 0
        and the fast code 6.
@@ -172,5 +178,5 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - moderate
      - en low aborts the search; a clk_ref timeout ends a window that gets no flag, with
        done and an error flag.
-     - pending (logic not built: bandsel_abort); the rule is in the band-select description
-       of the datasheet.
+     - logic bench: en dropped during a count window, then a new start; a search with
+       div_clk stopped, which must end with done and error within the timeout.

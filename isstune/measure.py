@@ -1,13 +1,8 @@
-"""Measurements on ngspice transient output: period, amplitude, Kvco, spread, overlap, start-up.
-
-Every function checks its input and raises MeasureError (a ValueError) on a missing, empty,
-mismatched, non-finite, non-monotonic or otherwise garbled input and on too few cycles. None
-returns 0 or NaN for "could not measure".
-
-Waveforms are the differential tank voltage v(tp) - v(tn) against time t in seconds, sampled
-uniformly or not. Means are time-weighted (trapezoidal), so a non-uniform time step does not bias
-them.
-"""
+# ------------------------------------------------------------------------------
+# measure.py   measurements on ngspice transient output
+# ------------------------------------------------------------------------------
+"""Every function raises MeasureError (a ValueError) on input it cannot measure, never 0 or
+NaN. Means are time-weighted (trapezoidal), so a non-uniform time step does not bias them."""
 
 from __future__ import annotations
 
@@ -32,6 +27,10 @@ __all__ = [
     "t90",
     "envelope",
     "stress",
+    "admittance",
+    "cycle_frequencies",
+    "settling_time",
+    "started",
 ]
 
 
@@ -39,8 +38,7 @@ class MeasureError(ValueError):
     """A measurement that cannot be made from its input."""
 
 
-# ---------------------------------------------------------------------------------------------
-# input checks
+# ---- input checks ----
 
 
 def _array(name: str, x) -> np.ndarray:
@@ -105,8 +103,7 @@ def _cycles(cycles) -> int:
     return int(cycles)
 
 
-# ---------------------------------------------------------------------------------------------
-# crossings, means, peaks
+# ---- crossings, means, peaks ----
 
 
 def _window_mean(t: np.ndarray, v: np.ndarray, ta: float, tb: float) -> float:
@@ -181,8 +178,7 @@ def _cycle_peaks(t: np.ndarray, x: np.ndarray, tc: np.ndarray) -> tuple[np.ndarr
     return np.array(times), np.array(peaks)
 
 
-# ---------------------------------------------------------------------------------------------
-# public measurements
+# ---- ngspice wrdata files ----
 
 
 def _is_header(fields: list[str]) -> bool:
@@ -248,6 +244,9 @@ def read_wrdata(path, names) -> dict[str, np.ndarray]:
     return out
 
 
+# ---- period and amplitude ----
+
+
 def period(t, v, cycles: int = 20) -> float:
     """Period T = (tc[N] - tc[0]) / N from the last N+1 = cycles+1 linearly interpolated rising
     zero crossings tc of v - mean(v), the mean taken over those N cycles."""
@@ -274,6 +273,9 @@ def amplitude(t, v, cycles: int = 20) -> float:
     if not a > 0.0:
         raise MeasureError(f"amplitude: non-positive peak {a:.6g}")
     return a
+
+
+# ---- tuning figures ----
 
 
 def kvco(f_at_lo, f_at_hi, v_lo: float = 0.3, v_hi: float = 1.5) -> float:
@@ -367,6 +369,9 @@ def monotonic_reversals(values, decreasing: bool = True) -> int:
     return int(np.count_nonzero(d > 0.0 if decreasing else d < 0.0))
 
 
+# ---- start-up and stress ----
+
+
 def envelope(t, v) -> tuple[np.ndarray, np.ndarray]:
     """Start-up envelope: for every whole cycle between rising crossings of v - mean (mean over
     the whole record), the peak of v - mean refined as in amplitude(), at the time of that peak.
@@ -436,6 +441,9 @@ def stress(t, pairs: Mapping[str, tuple], window: tuple[float, float] | None = N
     return worst, worst_name
 
 
+# ---- switching and settling ----
+
+
 def cycle_frequencies(t, v) -> tuple[np.ndarray, np.ndarray]:
     """Frequency of every whole cycle: f_k = 1 / (tc[k+1] - tc[k]) between successive rising
     crossings tc of v - mean (mean over the whole record), at the cycle's middle
@@ -482,3 +490,28 @@ def started(t, v, window: float, floor: float) -> bool:
         raise MeasureError(f"floor: {fl:.6g} must be positive")
     late = v[t >= t[-1] - w]
     return bool(np.max(np.abs(late - late.mean())) >= fl)
+
+
+# ---- describing function ----
+
+
+def admittance(t, i, amplitude: float, frequency: float, cycles: int = 20, points: int = 64) -> complex:
+    """Describing-function admittance of a block driven by v = amplitude * sin(2 pi f t):
+    Y = (I_s + j I_c) / amplitude, where i(t) = I_s sin(w t) + I_c cos(w t) + harmonics over
+    the last `cycles` whole periods of the record, resampled at `points` a period (midpoint
+    rule). G = Re Y, and C = Im Y / w. Fails on a record shorter than the window."""
+    t, i = _waveform(t, i, "i")
+    a, f = _number("amplitude", amplitude), _number("frequency", frequency)
+    n = _cycles(cycles)
+    if a <= 0.0 or f <= 0.0:
+        raise MeasureError(f"amplitude {a:.6g} and frequency {f:.6g} must be positive")
+    span = n / f
+    if t[-1] - t[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {t[-1] - t[0]:.6g} s is shorter than {n} cycles ({span:.6g} s)")
+    m = n * points
+    tu = t[-1] - span + (np.arange(m) + 0.5) * span / m
+    iu = np.interp(tu, t, i)
+    w = 2 * math.pi * f
+    i_s = 2.0 / m * float(np.sum(iu * np.sin(w * tu)))
+    i_c = 2.0 / m * float(np.sum(iu * np.cos(w * tu)))
+    return complex(i_s, i_c) / a

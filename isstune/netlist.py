@@ -2,15 +2,9 @@
 # netlist.py   merges the extracted fingers of each MOSFET
 # ------------------------------------------------------------------------------
 """Magic extracts every finger of a multi-finger transistor as a device of its own, which
-triples the time of a whole-macro transient. This merges the fingers that share gate, bulk,
-model, length and the same two diffusion nets into one device with nf fingers: widths and
-diffusion areas and perimeters add, and a finger drawn with drain and source the other way
-round gives its drain area to the merged device's source. A device with drain, gate, source
-and bulk on one net (a shorted dummy) carries nothing and is dropped. Every other line,
-capacitors included, is kept as it is.
-
-    python3 -m isstune.netlist IN.spice OUT.spice
-"""
+triples the time of a whole-macro transient. A finger drawn with drain and source swapped
+gives its drain area to the merged device's source; a shorted dummy (d = g = s = b) is
+dropped."""
 
 from __future__ import annotations
 
@@ -24,6 +18,9 @@ SUMMED = ("w", "ad", "as", "pd", "ps")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$")
+
+
+# ---- parsing ----
 
 
 class NetlistError(ValueError):
@@ -70,8 +67,13 @@ def _device(line):
     return words[0], words[1:5], words[5], params
 
 
+# ---- merging ----
+
+
 def merge(text):
-    """The netlist text with each MOSFET's parallel fingers merged into one device."""
+    """The netlist text with each MOSFET's parallel fingers merged into one device: fingers that
+    share model, length, gate, bulk and the same two diffusion nets become one device of nf
+    fingers whose w, ad, as, pd and ps add. Every other line is kept as it is."""
     out, groups, order = [], {}, []
     for line in _join_continuations(text):
         head = line.split()[0].lower() if line.split() else ""
@@ -112,6 +114,9 @@ def _flush(groups, order):
         lines.append(f"{m['name']} {d} {g} {s} {b} {m['model']} ad={m['ad']:.6g} pd={m['pd']:.6g} "
                      f"as={m['as']:.6g} ps={m['ps']:.6g} w={m['w']:.6g} l={length:.6g} nf={m['nf']}")
     return lines
+
+
+# ---- command line ----
 
 
 def main(argv):

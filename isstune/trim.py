@@ -1,23 +1,18 @@
 # ------------------------------------------------------------------------------
 # trim.py   production trim from two band-edge readings
 # ------------------------------------------------------------------------------
-"""Production trim: the three fixed-capacitor trim pins t[2:0] from two band-edge readings.
-
-Readings, both from the buffer at the current trim code:
+"""Readings, both from the buffer at the current trim code:
   f_lo = low band, code 15, vtune 1.5 V  (lowest frequency of the macro)
   f_hi = high band, code 0, vtune 0.3 V  (highest frequency of the macro)
 
-A trim code adds dC per step to the tank. At each edge, to first order,
-  df / f = -dC / (2 C_edge),
-so from readings taken at code_now the edges at any code are predicted as
+From readings at code_now the edges at any code are predicted with the model's own edges,
+  f(code) = f_read * f_model(code) / f_model(code_now),
+so the model's sensitivity to each trim step stands for the tank's. Without a model, the
+first-order step df / f = -dC / (2 C_edge) stands in:
   f(code) = f_read * (1 - (code - code_now) * dC / (2 C_edge)).
 Coverage margins against 1.1 to 1.9 GHz:
   margin_lo = (1.1 GHz - f_lo) / 1.1 GHz,   margin_hi = (f_hi - 1.9 GHz) / 1.9 GHz.
 The trim code maximises min(margin_lo, margin_hi); of equal ones, the code nearer nominal.
-
-Command line:
-  python3 -m isstune.trim --f-lo HZ --f-hi HZ --code N
-prints trim_code and the margins before and after as `name = number` lines.
 """
 
 from __future__ import annotations
@@ -38,6 +33,7 @@ __all__ = [
     "CODE_MAX",
     "CODE_NOMINAL",
     "TrimResult",
+    "ModelEdges",
     "predict_edges",
     "margins",
     "trim",
@@ -91,6 +87,27 @@ class TrimResult:
         return CODE_MIN < self.code < CODE_MAX
 
 
+@dataclass(frozen=True)
+class ModelEdges:
+    """The model's two edges at every trim code, Hz: f_lo[code], f_hi[code]."""
+
+    f_lo: tuple
+    f_hi: tuple
+
+    def __post_init__(self):
+        count = CODE_MAX - CODE_MIN + 1
+        for name in ("f_lo", "f_hi"):
+            values = getattr(self, name)
+            if values is None or len(values) != count:
+                raise ValueError(f"model {name}: expected {count} edges, one a trim code")
+            checked = tuple(_reading(f"model {name}[{k}]", v) for k, v in enumerate(values))
+            if any(b >= a for a, b in zip(checked, checked[1:])):
+                raise ValueError(f"model {name}: edges must fall as the trim code rises: {checked}")
+            object.__setattr__(self, name, checked)
+        if any(lo >= hi for lo, hi in zip(self.f_lo, self.f_hi)):
+            raise ValueError("model edges in the wrong order: f_lo >= f_hi at some code")
+
+
 def _reading(name: str, f) -> float:
     """A frequency reading: present, finite and positive."""
     if f is None:
@@ -129,13 +146,17 @@ def _readings(f_lo, f_hi) -> tuple[float, float]:
     return f_lo, f_hi
 
 
-def predict_edges(f_lo, f_hi, code_now: int, code: int) -> tuple[float, float]:
-    """Edges at `code` from readings at `code_now`:
+def predict_edges(f_lo, f_hi, code_now: int, code: int, model: ModelEdges | None = None) -> tuple[float, float]:
+    """Edges at `code` from readings at `code_now`: with a model,
+    f_lo(code) = f_lo * model.f_lo[code] / model.f_lo[code_now] (and so for f_hi); without,
     f_lo(code) = f_lo * (1 - (code - code_now) * TRIM_STEP / (2 C_MAX)),
     f_hi(code) = f_hi * (1 - (code - code_now) * TRIM_STEP / (2 C_MIN))."""
     f_lo, f_hi = _readings(f_lo, f_hi)
     code_now = _trim_code("code_now", code_now)
     code = _trim_code("code", code)
+    if model is not None:
+        return (f_lo * model.f_lo[code] / model.f_lo[code_now],
+                f_hi * model.f_hi[code] / model.f_hi[code_now])
     steps = code - code_now
     return (
         f_lo * (1.0 - steps * TRIM_STEP / (2.0 * C_MAX)),
@@ -150,19 +171,21 @@ def margins(f_lo, f_hi) -> tuple[float, float]:
     return (F_COVER_LO - f_lo) / F_COVER_LO, (f_hi - F_COVER_HI) / F_COVER_HI
 
 
-def trim(f_lo, f_hi, code_now: int = CODE_NOMINAL) -> TrimResult:
+def trim(f_lo, f_hi, code_now: int = CODE_NOMINAL, model: ModelEdges | None = None) -> TrimResult:
     """Trim code = argmax over code in CODE_MIN..CODE_MAX of min(margin_lo, margin_hi) of the
     edges predicted by predict_edges() from readings at code_now; margins within TIE count as
     equal and go to the code nearer CODE_NOMINAL."""
+    if model is not None and not isinstance(model, ModelEdges):
+        raise ValueError(f"model: expected ModelEdges, got {type(model).__name__}")
     f_lo, f_hi = _readings(f_lo, f_hi)
     code_now = _trim_code("code_now", code_now)
     best_code, best_margin = None, -math.inf
     # Visit codes nearest nominal first, so an equal margin keeps the nearer code.
     for code in sorted(range(CODE_MIN, CODE_MAX + 1), key=lambda c: (abs(c - CODE_NOMINAL), c)):
-        m = min(margins(*predict_edges(f_lo, f_hi, code_now, code)))
+        m = min(margins(*predict_edges(f_lo, f_hi, code_now, code, model)))
         if m > best_margin + TIE:
             best_code, best_margin = code, m
-    lo_after, hi_after = predict_edges(f_lo, f_hi, code_now, best_code)
+    lo_after, hi_after = predict_edges(f_lo, f_hi, code_now, best_code, model)
     m_lo_before, m_hi_before = margins(f_lo, f_hi)
     m_lo_after, m_hi_after = margins(lo_after, hi_after)
     return TrimResult(

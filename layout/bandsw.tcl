@@ -1,10 +1,8 @@
-#--------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 # bandsw.tcl   band switch between its DC blocks, mirrored about x = 0
-#--------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 
-#================================================================================
-# Helpers
-#================================================================================
+# ---- Drawing procedures ----
 
 # Coordinates are in um.
 proc rect {layer x1 y1 x2 y2} {
@@ -152,9 +150,7 @@ proc mim {name side cx channel net} {
     strap upper vss [expr {$cx + $side / 2.0 + 0.71}] [expr {$cy + $side / 2.0 - 1.0}] 0.4
 }
 
-#================================================================================
-# Cell
-#================================================================================
+# ---- Cell ----
 
 box 0 0 0 0
 load bandsw
@@ -171,9 +167,7 @@ set row_top      -66.5
 set tracks(upper) {vss -60.0 vdd -61.0 bandb -62.0 gsw_d -63.0 pdg_d -64.0 nx -65.0}
 set tracks(lower) {band -96.5 en -97.5 bandb -98.5 vm -99.5 vlow -100.5 gsw -101.5 pdg -102.5}
 
-#================================================================================
-# DC blocks Cb1 (la to sa) and Cb2 (lb to sb)
-#================================================================================
+# ---- DC blocks Cb1 (la to sa) and Cb2 (lb to sb) ----
 
 # Each is a 4 x 4 array of 27.8 um MIMs, 25 pF. Bottom plates are joined on
 # met3 across the whole array and top plates by a met5 sheet over it, so that
@@ -193,9 +187,7 @@ foreach side {-1 1} array {Cb1 Cb2} turn {"" mirror} {
     rect metal5 [expr {$ax - $array_half}] -58.2 [expr {$ax + $array_half}] 58.2
 }
 
-#================================================================================
-# Switch M1..M8
-#================================================================================
+# ---- Switch M1..M8 ----
 
 # Eight W 75 / L 0.15 devices of 8 fingers (600 um for Ron), turned so that
 # their strips run across the axis: one set is drawn out to the sa bus on the
@@ -236,9 +228,7 @@ foreach s {-1 1} {
     via via2 [expr {min($s * 6.9, $s * 6.0)}] -19.0 [expr {max($s * 6.9, $s * 6.0)}] 19.0
 }
 
-#================================================================================
-# Pull-downs MPD1 (sa) and MPD2 (sb) to vlow
-#================================================================================
+# ---- Pull-downs MPD1 (sa) and MPD2 (sb) to vlow ----
 
 foreach s {-1 1} name {MPD1 MPD2} {
     set cx [expr {$s * $pulldown_x}]
@@ -281,9 +271,7 @@ rect metal3 -1.1 -30.2 -0.7 -21.2
 via via2 -1.04 -30.14 -0.76 -29.86
 stub lower gsw -0.9 -30.0
 
-#================================================================================
-# Bias resistors, drivers and their MIMs
-#================================================================================
+# ---- Bias resistors, drivers and their MIMs ----
 
 # off-state bias: 20 k to vm from each switch node, vm divider from bandb
 foreach s {-1 1} name {R1 R2} {
@@ -332,9 +320,7 @@ mim CG 16 -46.0 upper gsw_d   ;# 0.5 pF with RG
 mim CP 12 46.0 upper pdg_d    ;# 0.3 pF with RP
 mim CL 28 72.0 lower vlow     ;# 1.6 pF holds vlow
 
-#================================================================================
-# Tracks and ports
-#================================================================================
+# ---- Tracks and ports ----
 
 foreach channel {upper lower} {
     foreach {net y} $tracks($channel) {
@@ -358,9 +344,7 @@ track_pin lower en   4
 track_pin upper vdd  5
 track_pin upper vss  6
 
-#================================================================================
-# Output
-#================================================================================
+# ---- Output ----
 
 select top cell
 gds write bandsw.gds

@@ -1,10 +1,8 @@
-#-------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 # capbank.tcl   switched-MIM capacitor array with drivers, Magic
-#-------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 
-#===============================================================================
-# Sizes
-#===============================================================================
+# ---- Sizes ----
 
 set unit_pitch    42.0     ;# unit slot width
 set row_pitch     40.5     ;# channel, resistor row and MIM row
@@ -42,9 +40,7 @@ set placement {
 # channel lines below every row, bottom up
 set lines {vb_t0 vb_t1 vb_t2 vb_b0 vb_b1 vb_b2 vb_b3 g_t0 g_t1 g_t2 g_b0 g_b1 g_b2 g_b3 vss}
 
-#===============================================================================
-# Drawing helpers
-#===============================================================================
+# ---- Drawing procedures ----
 
 proc um {value} {
     return "[format %.3f $value]um"
@@ -91,9 +87,7 @@ proc device {kind name x y turn args} {
     select clear
 }
 
-#===============================================================================
-# Transistor wiring
-#===============================================================================
+# ---- Transistor wiring ----
 
 # generator geometry from the bounding box: strips of diffusion contact, gate pads
 proc fet_strip_x {x nf i} {
@@ -125,9 +119,7 @@ proc fet_frame {x y w nf kind} {
         [expr {$y + $first + $w - 0.2}]]
 }
 
-#===============================================================================
-# Array unit: MIM to tp, switch, MIM to tn, two bias resistors
-#===============================================================================
+# ---- Array unit: MIM to tp, switch, MIM to tn, two bias resistors ----
 
 proc unit {name column row kind bit} {
     global unit_pitch row_pitch mim_center mim_inset res_base link_y unit_mim unit_fet bias_segment lines
@@ -225,9 +217,7 @@ proc unit {name column row kind bit} {
     }
 }
 
-#===============================================================================
-# Driver of one bit: two inverters and the bias selector
-#===============================================================================
+# ---- Driver of one bit: two inverters and the bias selector ----
 
 # tracks above the devices, bottom up; drv is the final stage's output, gate the switch gates
 set tracks {vss vdd vmid vlow pin bkb drv gate bias}
@@ -268,9 +258,7 @@ proc driver {bit stage base} {
     }
 }
 
-#===============================================================================
-# Layout
-#===============================================================================
+# ---- Layout ----
 
 box values 0 0 0 0
 snap internal
@@ -370,7 +358,7 @@ set turn_x     -30.5
 set rg_x       -33.5
 set rg_fold    11.56   ;# 20 kOhm gate isolation: two folds lose 4.03 um, L 19.09 as extracted
 set cd_x       -28.8
-set cd_side    16.0    ;# 0.55 pF on each driver output
+set cd_side    16.0    ;# 0.52 pF on each driver output
 set cd_w       [expr {$cd_side + 1.86}]
 set cd_h       [expr {$cd_side + 0.4}]
 set cd_via_x   [expr {$cd_x + $cd_w - 1.08}]
@@ -462,7 +450,7 @@ rect m2 [expr {$pad_x - 0.2}] 104.2 [expr {$pad_x + 0.2}] 150.0
 rect m2 [expr {$pad_x - 0.2}] 149.6 -61.6 150.0
 
 # mid-rail MIM: four equal MIMs in a column, plates right, bottom plates on the vss link
-set cmid_side 24.93   ;# four make the 50 um MIM within 0.1%
+set cmid_side 24.93   ;# four: 5.03 pF, a 50 um MIM within 0.1%
 set cmid_x -98.0
 set bus_x -69.5
 for {set j 0} {$j < 4} {incr j} {
@@ -483,9 +471,7 @@ rect m3 [expr {$bus_x - 2.6}] 8.8 [expr {$bus_x - 1.8}] 9.2
 via via2 [expr {$bus_x - 2.5}] 9.0
 rect m2 [expr {$bus_x - 2.7}] 8.8 -62.8 9.2
 
-#===============================================================================
-# Ports and output
-#===============================================================================
+# ---- Ports and output ----
 
 foreach {name layer x1 y1 x2 y2} [list \
         tp  m5 [expr {$array_right / 2 - 1.0}] [expr {$array_top + 1.0}] [expr {$array_right / 2 + 1.0}] [expr {$array_top + 7.0}] \

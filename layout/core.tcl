@@ -7,7 +7,7 @@ box 0 0 0 0
 load core
 box 0 0 0 0
 
-# ==== Helpers =================================================================
+# ---- Drawing procedures ----
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -125,7 +125,7 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# ==== Placement ===============================================================
+# ---- Placement ----
 
 set finger_width  5.0    ;# W/nf of every pair device
 set nmos_nf       16     ;# 4 units of 80 um make MN1 and MN2, W 160 each
@@ -150,7 +150,7 @@ proc quad {generator a b dummy_name y nf} {
     return [list $a_x $b_x $d_x]
 }
 
-# ==== NMOS pair ===============================================================
+# ---- NMOS pair ----
 # A units are MN1 (drain tp, gate tn), B units MN2 (drain tn, gate tp).
 
 set y $nmos_y
@@ -184,7 +184,7 @@ foreach cx [list [expr {-$b_x}] $b_x] {
     }
 }
 
-# ==== PMOS pair ===============================================================
+# ---- PMOS pair ----
 # A units are MP1 (drain tp, gate gp1), B units MP2 (drain tn, gate gp2).
 
 set y $pmos_y
@@ -226,7 +226,7 @@ foreach cx [list [expr {-$b_x}] $b_x] {
 }
 rect m3 [expr {-$gp_end}] $gp2_y [expr {$b_x + 1.45}] [expr {$gp2_y + 0.5}]
 
-# ==== Coupling capacitors and bias resistors ==================================
+# ---- Coupling capacitors and bias resistors ----
 # CC2 (tp to gp2) on the left, CC1 (tn to gp1) on the right, mirror images; each
 # bottom plate (met3) faces outward to its resistor and gate bus.
 
@@ -267,7 +267,7 @@ foreach side {-1 1} {
     rect m1 [expr {min($x, $side * $nmos_ring_x) - 0.3}] [expr {$nmos_y - 0.5}] [expr {max($x, $side * $nmos_ring_x) + 0.3}] [expr {$nmos_y + 0.5}]
 }
 
-# ==== Tank straps =============================================================
+# ---- Tank straps ----
 # tp and tn rise on met4 between the capacitors, mirror images about x = 0,
 # and meet the tank bus on met5 at the top edge.
 
@@ -298,14 +298,14 @@ foreach side {-1 1} bands [list $tp_bands $tn_bands] {
     rect m5 [expr {$x1 - 0.2}] [expr {$top_edge - 2.4}] [expr {$x2 + 0.2}] $top_edge
 }
 
-# ==== Ports ===================================================================
+# ---- Ports ----
 
 port_label tp  m5 [expr {-$strap_out}] [expr {$top_edge - 1.6}] [expr {-$strap_in}] $top_edge 1
 port_label tn  m5 $strap_in [expr {$top_edge - 1.6}] $strap_out $top_edge 2
 port_label top m1 [expr {-$pmos_ring_x}] [expr {$pmos_y - 0.5}] [expr {-$pmos_ring_x + 0.6}] [expr {$pmos_y + 0.5}] 3
 port_label vss m1 [expr {-$nmos_ring_x}] [expr {$nmos_y - 0.5}] [expr {-$nmos_ring_x + 0.6}] [expr {$nmos_y + 0.5}] 4
 
-# ==== Output ==================================================================
+# ---- Output ----
 
 select top cell
 gds write core.gds

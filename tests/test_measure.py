@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_measure.py   measurements on known and garbled signals
 # ------------------------------------------------------------------------------
-"""Tests of isstune.measure: known signals recovered, worst picks independent of order, garbled
-inputs rejected. File inputs are in tests/cases/."""
-
 import math
 from pathlib import Path
 
@@ -15,10 +12,11 @@ from isstune.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-F0 = 1.5e9  # Hz
-A0 = 0.8  # V peak
+F0 = 1.5e9   # Hz
+A0 = 0.8     # V peak
 
 
+# ---- test signals ----
 def sine(t, dc=0.0, phase=0.3):
     return dc + A0 * np.sin(2 * np.pi * F0 * t + phase)
 
@@ -34,6 +32,7 @@ def nonuniform_t(cycles=30, per_cycle=50, seed=1):
     return np.concatenate(([0.0], np.cumsum(steps)))
 
 
+# ---- period, frequency, amplitude ----
 @pytest.mark.parametrize(
     "t, dc",
     [(uniform_t(), 0.0), (nonuniform_t(), 0.0), (uniform_t(), 0.45), (nonuniform_t(seed=2), -0.3)],
@@ -114,6 +113,7 @@ def test_bad_cycles_fail():
             ms.period(t, sine(t), cycles)
 
 
+# ---- Kvco, spread, overlap ----
 def test_kvco_sign_and_value():
     # more vtune, lower f: negative
     assert ms.kvco(1.2e9, 1.14e9) == pytest.approx(-0.06e9 / 1.2)
@@ -202,6 +202,7 @@ def test_monotonic_reversals():
             ms.monotonic_reversals(bad)
 
 
+# ---- start-up envelope and t90 ----
 def test_envelope_and_t90_of_known_startup():
     # A(t) = A0 (1 - exp(-t / tau)): 90% at tau ln 10
     tau = 10e-9
@@ -243,11 +244,12 @@ def test_envelope_too_few_cycles_fails():
         ms.envelope(t, sine(t))
 
 
+# ---- device stress ----
 def test_stress_worst_pair_in_any_order_and_window():
     t = np.linspace(0, 10e-9, 101)
     zero = np.zeros_like(t)
     gd = 1.2 + 0.5 * np.cos(2 * np.pi * 1e9 * t)  # 1.7 V peak, on a sample
-    ds = np.where(t < 1e-9, 2.5, 1.0)  # 2.5 V only before 1 ns
+    ds = np.where(t < 1e-9, 2.5, 1.0)             # 2.5 V only before 1 ns
     a = ms.stress(t, {"m1_gd": (gd, zero), "m2_ds": (zero, ds)})
     b = ms.stress(t, {"m2_ds": (zero, ds), "m1_gd": (gd, zero)})
     assert a == b == (pytest.approx(2.5), "m2_ds")
@@ -272,6 +274,7 @@ def test_stress_garbled_fails():
             ms.stress(t, pairs, window)
 
 
+# ---- wrdata files ----
 @pytest.mark.parametrize("name", ["wrdata_good.txt", "wrdata_header.txt"])
 def test_read_wrdata(name):
     d = ms.read_wrdata(CASES / name, ["tp", "tn"])
@@ -301,8 +304,7 @@ def test_read_wrdata_bad_input_fails(name, names, match):
         ms.read_wrdata(CASES / name, names)
 
 
-# ---- per-cycle frequency and settling ------------------------------------------------
-
+# ---- per-cycle frequency and settling ----
 def _stepped(f1, f2, t_step, tau, t_end=2e-6, dt=5e-12):
     """A sine whose frequency moves from f1 to f2 after t_step as f2 + (f1 - f2) exp(-(t - t_step)/tau)."""
     t = np.arange(0.0, t_end, dt)
@@ -325,7 +327,7 @@ def test_settling_time_known_answer():
     ts, final = ms.settling_time(tm, f, 300e-9, 1e6, 200e-9)
     assert abs(final - 1.5e9) < 0.2e6
     assert abs(ts - 40e-9 * np.log(100)) < 3e-9
-    # A falling step settles alike (sign of the step does not matter).
+    # falling step, same settling time
     t, v = _stepped(1.5e9, 1.4e9, 300e-9, 40e-9)
     ts_down, _ = ms.settling_time(*ms.cycle_frequencies(t, v), 300e-9, 1e6, 200e-9)
     assert abs(ts_down - 40e-9 * np.log(100)) < 3e-9
@@ -340,7 +342,7 @@ def test_settling_time_rejects_bad_input():
         ms.settling_time(tm, f, 900e-9, 1e6, 100e-9)       # step after the record
     with pytest.raises(ms.MeasureError):
         ms.settling_time(*ms.cycle_frequencies(*_stepped(1.4e9, 1.5e9, 300e-9, 40e-9, t_end=400e-9)),
-                         300e-9, 1e5, 60e-9)                     # still moving at the end
+                         300e-9, 1e5, 60e-9)               # still moving at the end
     with pytest.raises(ms.MeasureError):
         ms.cycle_frequencies(t[:10], v[:10])               # too few cycles
 
@@ -351,7 +353,7 @@ def test_started_tells_a_running_oscillator_from_a_dead_one():
     dying = 0.6 + 0.5 * np.exp(-t / 3e-9) * np.sin(2 * np.pi * 1.2e9 * t)
     assert ms.started(t, running, 20e-9, 0.02)
     assert not ms.started(t, dying, 20e-9, 0.02)
-    # Just above and just below the floor.
+    # just above and just below the floor
     assert ms.started(t, 0.6 + 0.021 * np.sin(2 * np.pi * 1.2e9 * t), 20e-9, 0.02)
     assert not ms.started(t, 0.6 + 0.019 * np.sin(2 * np.pi * 1.2e9 * t), 20e-9, 0.02)
     with pytest.raises(ms.MeasureError):
@@ -360,3 +362,57 @@ def test_started_tells_a_running_oscillator_from_a_dead_one():
         ms.started(t, running, 20e-9, 0.0)
     with pytest.raises(ms.MeasureError):
         ms.started(t, np.full_like(t, np.nan), 20e-9, 0.02)
+
+
+# ---- describing-function admittance ----
+def block_current(t, g, c, amplitude=A0, f=F0, third=0.0):
+    """Current of G in parallel with C driven by amplitude sin(w t), plus a third harmonic."""
+    w = 2 * np.pi * f
+    return g * amplitude * np.sin(w * t) + c * amplitude * w * np.cos(w * t) + third * np.sin(3 * w * t)
+
+
+@pytest.mark.parametrize("make_t", [uniform_t, nonuniform_t])
+def test_admittance_recovers_g_and_c(make_t):
+    t = make_t(cycles=30, per_cycle=200)
+    y = ms.admittance(t, block_current(t, 2e-3, 1.2e-12, third=0.4e-3), A0, F0)
+    assert y.real == pytest.approx(2e-3, rel=2e-3)
+    assert y.imag / (2 * np.pi * F0) == pytest.approx(1.2e-12, rel=2e-3)
+
+
+def test_admittance_keeps_a_negative_conductance_and_an_inductive_sign():
+    t = uniform_t(cycles=30, per_cycle=200)
+    y = ms.admittance(t, block_current(t, -5e-3, -0.4e-12), A0, F0)
+    assert y.real == pytest.approx(-5e-3, rel=2e-3) and y.imag < 0
+
+
+def test_admittance_scales_with_the_stated_amplitude():
+    t = uniform_t(cycles=30, per_cycle=200)
+    i = block_current(t, 1e-3, 1e-12)
+    assert ms.admittance(t, i, A0 / 2, F0) == pytest.approx(2 * ms.admittance(t, i, A0, F0), rel=1e-9)
+
+
+def test_admittance_third_harmonic_at_three_times_the_frequency():
+    t = uniform_t(cycles=30, per_cycle=200)
+    i3 = ms.admittance(t, block_current(t, 0.0, 0.0, third=0.5e-3), 1.0, 3 * F0, cycles=60)
+    assert i3.real == pytest.approx(0.5e-3, rel=2e-3) and abs(i3.imag) < 1e-6
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "amplitude", "frequency", "lengths"])
+def test_admittance_rejects_garbled_input(bad):
+    t = uniform_t(cycles=30, per_cycle=200)
+    i = block_current(t, 1e-3, 1e-12)
+    args = [t, i, A0, F0, 20]
+    if bad == "short":
+        args[4] = 40
+    elif bad == "nan":
+        i = i.copy()
+        i[10] = np.nan
+        args[1] = i
+    elif bad == "amplitude":
+        args[2] = 0.0
+    elif bad == "frequency":
+        args[3] = -F0
+    else:
+        args[1] = i[:-5]
+    with pytest.raises(MeasureError):
+        ms.admittance(*args)

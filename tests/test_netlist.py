@@ -11,6 +11,7 @@ from isstune.netlist import NetlistError
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+# ---- device table ----
 def devices(text):
     found = {}
     for line in text.split("\n"):
@@ -21,6 +22,7 @@ def devices(text):
     return found
 
 
+# ---- merging ----
 def test_fingers_merge_with_areas_on_their_own_side():
     merged = devices(netlist.merge((CASES / "fingers.spice").read_text()))
     assert set(merged) == {"X0", "X4"}
@@ -38,6 +40,7 @@ def test_other_length_dummy_and_passives_kept_apart():
     assert "C0 a b 1.5e-14" in text and "X5 a vss" in text
 
 
+# ---- bad input ----
 def test_garbled_parameter_fails():
     with pytest.raises(NetlistError):
         netlist.merge(".subckt c a g\nX0 a g a a sky130_fd_pr__nfet_01v8 w=5 l=oops\n.ends c\n")
@@ -48,6 +51,7 @@ def test_missing_width_fails():
         netlist.merge(".subckt c a g b\nX0 a g b b sky130_fd_pr__nfet_01v8 l=0.15\n.ends c\n")
 
 
+# ---- SPICE numbers ----
 def test_scale_suffixes_read():
     assert netlist.spice_number("2.9354k") == pytest.approx(2935.4)
     assert netlist.spice_number("3meg") == pytest.approx(3e6)

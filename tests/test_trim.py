@@ -149,3 +149,73 @@ def test_cli_rejects_bad_readings(args):
 def test_cli_rejects_missing_reading():
     p = run_cli("--f-lo", "1.063e9", "--code", "2")
     assert p.returncode != 0 and "trim_code" not in p.stdout
+
+
+# ---- trim on the model's edges ----
+def lc_edges(c_lo, c_hi, step=0.12e-12, l_lo=4.0e-9, l_hi=2.66e-9):
+    """Edges of an LC tank at every trim code: f = 1 / (2 pi sqrt(L (C + code step)))."""
+    f = lambda l, c: 1 / (2 * math.pi * math.sqrt(l * c))  # noqa: E731
+    return (tuple(f(l_lo, c_lo + k * step) for k in range(8)), tuple(f(l_hi, c_hi + k * step) for k in range(8)))
+
+
+def best_code(lo, hi):
+    return max(range(8), key=lambda c: min(tr.margins(lo[c], hi[c])))
+
+
+@pytest.mark.parametrize("offset_pf", [-0.35, -0.1, 0.0, 0.2, 0.4])
+@pytest.mark.parametrize("code_now", [1, 4, 6])
+def test_model_trim_recovers_the_known_code(offset_pf, code_now):
+    """The model of the die's own tank: every code's edges are predicted exactly."""
+    lo, hi = lc_edges(5.16e-12 + offset_pf * 1e-12, 1.97e-12 + offset_pf * 1e-12)
+    r = tr.trim(lo[code_now], hi[code_now], code_now, tr.ModelEdges(lo, hi))
+    assert r.code == best_code(lo, hi)
+    assert r.f_lo_after == pytest.approx(lo[r.code], rel=1e-12)
+    assert r.f_hi_after == pytest.approx(hi[r.code], rel=1e-12)
+
+
+@pytest.mark.parametrize("offset_pf", [-0.3, 0.3])
+def test_model_of_another_tank_still_balances_the_margins(offset_pf):
+    """A model 0.3 pF off the die picks the best code or its neighbour."""
+    model = tr.ModelEdges(*lc_edges(5.16e-12, 1.97e-12))
+    lo, hi = lc_edges(5.16e-12 + offset_pf * 1e-12, 1.97e-12 + offset_pf * 1e-12)
+    r = tr.trim(lo[4], hi[4], 4, model)
+    assert abs(r.code - best_code(lo, hi)) <= 1
+
+
+def test_model_trim_moves_a_fast_tank_up_and_a_slow_tank_down():
+    fast = lc_edges(4.86e-12, 1.67e-12)    # less C: both edges high, so more trim C
+    slow = lc_edges(5.46e-12, 2.27e-12)
+    nominal = best_code(*lc_edges(5.16e-12, 1.97e-12))
+    assert tr.trim(fast[0][4], fast[1][4], 4, tr.ModelEdges(*fast)).code > nominal
+    assert tr.trim(slow[0][4], slow[1][4], 4, tr.ModelEdges(*slow)).code < nominal
+
+
+def test_model_trim_rejects_swapped_and_missing_readings():
+    model = tr.ModelEdges(*lc_edges(5.16e-12, 1.97e-12))
+    lo, hi = model.f_lo[4], model.f_hi[4]
+    with pytest.raises(ValueError, match="wrong order"):
+        tr.trim(hi, lo, 4, model)
+    with pytest.raises(ValueError, match="missing"):
+        tr.trim(None, hi, 4, model)
+    with pytest.raises(ValueError, match="non-finite"):
+        tr.trim(lo, float("nan"), 4, model)
+
+
+@pytest.mark.parametrize("damage", ["short", "rising", "nan", "swapped"])
+def test_garbled_model_edges_fail(damage):
+    lo, hi = (list(x) for x in lc_edges(5.16e-12, 1.97e-12))
+    if damage == "short":
+        lo = lo[:7]
+    elif damage == "rising":
+        lo[3], lo[4] = lo[4], lo[3]
+    elif damage == "nan":
+        hi[2] = float("nan")
+    else:
+        lo, hi = hi, lo
+    with pytest.raises(ValueError):
+        tr.ModelEdges(tuple(lo), tuple(hi))
+
+
+def test_trim_refuses_a_model_of_the_wrong_type():
+    with pytest.raises(ValueError, match="ModelEdges"):
+        tr.trim(1.05e9, 1.95e9, 4, {"f_lo": (1.0,) * 8})

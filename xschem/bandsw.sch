@@ -7,9 +7,8 @@ E {}
 T {--------------------------------------------------------------------------------
 bandsw.sch   resonator band switch between the L2 halves
 --------------------------------------------------------------------------------} -600 -670 0 0 0.3 0.3 {}
-T {bandsw: the resonator switch between the inner ends of the two L2 halves, la - Cb - switch - Cb - lb.
-band = 1: switch on, L2 across L1 (high band). band = 0: switch off (low band).
-It sits at L2's virtual ground, so its gate drive holds at any tank swing.} -600 -520 0 0 0.3 0.3 {}
+T {la - Cb - switch - Cb - lb between the inner ends of the two L2 halves: the switch sits at
+L2's virtual ground, so its gate drive holds at any tank swing.} -600 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -380 0 0 {name=p1 lab=la}
 C {devices/iopin.sym} -600 -350 0 0 {name=p2 lab=lb}
 C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=band}
@@ -159,7 +158,7 @@ T {Switch: 8 x (W 75 / L 0.15, 8 fingers of 9.4 um) = 600 um. Ron about 2.0 Ohm 
 (1200 Ohm.um), 1.5 Ohm at tt: a balance between the high band's Q and the off-state C
 (about 0.23 pF) that the off branch adds to the low band only and that cuts the band
 overlap; 800 um met a 1.7 Ohm Ron budget but left 19 MHz of band overlap at tt. Repeated
-instances rather than one: each carries its own well-tie network, as the layout will.} 180 60 0 0 0.2 0.2 {}
+instances rather than one: each carries its own well-tie network, as in the layout.} 180 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MPD1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 220 0 0 {name=l5 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l6 sig_type=std_logic lab=pdg}
@@ -239,9 +238,9 @@ C {devices/lab_pin.sym} -420 520 0 0 {name=l54 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -380 550 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -380 520 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {pdg = NAND(bandb, en) = band OR NOT en: the pull-downs' gate.} -600 580 0 0 0.2 0.2 {}
-T {Wire loads: the drawn layout's extraction now supplies them, so no estimate is kept here.
-Each Cb's met3 bottom plate and the sa/sb buses load sa and sb to ground, and the
-strips that leave the switch for the two buses couple sa to sb.} 1400 -420 0 0 0.2 0.2 {}
+T {Wire loads come from the drawn layout's extraction: each Cb's met3 bottom plate and
+the sa/sb buses load sa and sb to ground, and the strips that leave the switch for the
+two buses couple sa to sb.} 1400 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -900 700 0 0 {name=RL1 W=0.35 L=55.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -900 670 0 0 {name=l70a sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -900 730 0 0 {name=l70b sig_type=std_logic lab=vlow}

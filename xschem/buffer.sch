@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {buffer: two NMOS source followers from the tank to the divider inputs.
-Gates AC-coupled from tp/tn through MIM and biased through res_high_po at vgb, which a replica
-stack (a one-finger copy of the follower over an NMOS diode, fed from vdd by a resistor) sets
-about one follower Vgs above 0.75 V, so the outputs sit near 0.75 V; at 1.62 V, -40 C the stack
-runs out of supply, vgb rises toward vdd, and the outputs fall to about 0.65 V.
-Sinks: 0.8 mA each, x8 copies of the tail's nbias diode.} -400 -520 0 0 0.3 0.3 {}
+T {--------------------------------------------------------------------------------
+buffer.sch   source followers from the tank to the dividers
+--------------------------------------------------------------------------------} -400 -670 0 0 0.3 0.3 {}
+T {A replica stack (a one-finger copy of the follower over an NMOS diode, fed from vdd by a
+resistor) sets the gate bias vgb about one follower Vgs above 0.75 V, so the outputs sit near
+0.75 V; at 1.62 V, -40 C the stack runs out of supply, vgb rises toward vdd, and the outputs
+fall to about 0.65 V.} -400 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -400 -280 0 0 {name=p3 lab=nbias}
@@ -84,4 +85,4 @@ C {devices/lab_pin.sym} 120 670 0 0 {name=l38 lab=vsr}
 C {devices/lab_pin.sym} 80 700 0 0 {name=l39 lab=vsr}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 120 700 0 0 {name=l41 lab=vss}
-T {Sets the output level vsr (about 0.75 V at tt).} 160 760 0 0 0.2 0.2 {}
+T {sets the output level vsr, about 0.75 V at tt} 160 760 0 0 0.2 0.2 {}

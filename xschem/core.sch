@@ -7,12 +7,10 @@ E {}
 T {--------------------------------------------------------------------------------
 core.sch   complementary cross-coupled core of the tank
 --------------------------------------------------------------------------------} -320 -470 0 0 0.3 0.3 {}
-T {core: complementary cross-coupled negative-resistance core of the tank.
-NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates held at 0 V
-through res_high_po, so top (the tail's output) sits one PMOS Vsg above ground
-and the stack fits the 1.62 V supply at ss, -40 C.
-5.0 mA test current (block bench core_gm): gmn + gmp 37.5 mS at ss, 85 C; C about
-0.37 pF differential. The tail gives 2.6 mA (low band) and 4.3 mA (high band).} -320 -320 0 0 0.3 0.3 {}
+T {PMOS pair cross-coupled through MIM, gates held at 0 V through res_high_po, so top
+(the tail's output) sits one PMOS Vsg above ground and the stack fits the 1.62 V supply
+at ss, -40 C. gm is checked at a 5.0 mA test current; the tail gives 2.6 mA (low band)
+and 4.3 mA (high band).} -320 -320 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -160 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -300 -130 0 0 {name=p2 lab=tn}
 C {devices/iopin.sym} -300 -100 0 0 {name=p3 lab=top}

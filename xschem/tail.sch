@@ -7,11 +7,8 @@ E {}
 T {--------------------------------------------------------------------------------
 tail.sch   PMOS tail mirror, enable and band legs
 --------------------------------------------------------------------------------} -400 -630 0 0 0.3 0.3 {}
-T {tail: PMOS tail current source of the core, fed from iref.
-iref (50 uA) into an NMOS diode; an x8 NMOS pre-mirror (0.4 mA) drives the PMOS diode, so the
-PMOS gates slew fast after en. Leg A (2.6 mA) always on; leg B (1.7 mA) when band = 1, by its own
-gate switch, so leg A's gate sees no static change. en = 0 grounds the NMOS gates and pulls the
-PMOS gates to vdd. nbias is the gate of a second NMOS diode, fed 0.1 mA by a PMOS leg, for the buffer's sinks.} -400 -480 0 0 0.3 0.3 {}
+T {An x8 NMOS pre-mirror (0.4 mA) drives the PMOS diode, so the PMOS gates slew fast after en.
+Leg B has its own gate switch, so leg A's gate sees no static change when the band changes.} -400 -480 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=iref}
@@ -29,7 +26,7 @@ C {devices/lab_pin.sym} -180 170 0 0 {name=l5 lab=enb}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l6 lab=en_f}
 C {devices/lab_pin.sym} -180 230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -180 200 0 0 {name=l8 lab=vss}
-T {en inverter: drives only small switch gates.} -300 260 0 0 0.2 0.2 {}
+T {en inverter: small switch gates only} -300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 400 0 0 {name=MPI2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -180 370 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} -220 400 0 0 {name=l10 lab=band}
@@ -40,7 +37,7 @@ C {devices/lab_pin.sym} -180 470 0 0 {name=l13 lab=bandb}
 C {devices/lab_pin.sym} -220 500 0 0 {name=l14 lab=band}
 C {devices/lab_pin.sym} -180 530 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -180 500 0 0 {name=l16 lab=vss}
-T {band inverter.} -300 560 0 0 0.2 0.2 {}
+T {band inverter} -300 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MND L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 120 270 0 0 {name=l17 lab=iref}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l18 lab=iref}
@@ -88,7 +85,7 @@ C {devices/lab_pin.sym} 520 -330 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l45 lab=en}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l46 lab=pg}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l47 lab=vdd}
-T {en = 0: PMOS gates to vdd.} 440 -360 0 0 0.2 0.2 {}
+T {en = 0: PMOS gates to vdd} 440 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MTN L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1020 -280 0 0 {name=l48 lab=pgb}
 C {devices/lab_pin.sym} 980 -250 0 0 {name=l49 lab=band}
@@ -130,7 +127,7 @@ T {CT: 4 pF MIM (44.6 um square) from top to vss, top plate on top. Without it t
 gate-drain charge of legs A and B (1400 um of PMOS) pulled top to -0.28 V when en rose
 (leg A |Vds| 2.08 V at 1.8 V, start-up bench); 4 pF divides that step by about ten and
 charges to top's 1.2 V in about 2 ns. It also shunts the tail's noise at twice the
-oscillation frequency (reference, resonator-switching paper, section 2.2).} 1540 -100 0 0 0.2 0.2 {}
+oscillation frequency.} 1540 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CB model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -330 0 0 {name=l140 lab=vdd}
 C {devices/lab_pin.sym} 1500 -270 0 0 {name=l141 lab=pgb}

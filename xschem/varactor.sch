@@ -7,9 +7,9 @@ E {}
 T {--------------------------------------------------------------------------------
 varactor.sch   PMOS inversion-mode varactor pair
 --------------------------------------------------------------------------------} -400 -710 0 0 0.3 0.3 {}
-T {varactor: inversion-mode PMOS pair. n-well at vdd, so the device never accumulates: C rises
-monotonically with vtune (more inversion). Source and drain at vtune; gates MIM-coupled to the
-tank and biased low through res_high_po, which puts the C-V edge in the window (1.0 to 1.3 V).} -400 -560 0 0 0.3 0.3 {}
+T {n-well at vdd, so the device never accumulates: C rises monotonically with vtune (more
+inversion). Source and drain at vtune; gates MIM-coupled to the tank and biased low through
+res_high_po, which puts the C-V edge in the window (1.0 to 1.3 V).} -400 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=vtune}
@@ -47,10 +47,10 @@ MIM stops at 30 um): >= 4 x the largest gate-node C (2.6 pF with overlaps and wi
 at vtune 1.5 V), so the pair keeps most of its range. Bottom plate (c1) on the tank
 side, where its substrate C is a fixed load.} 40 -340 0 0 0.2 0.2 {}
 T {Each side 5 x (W 132 / L 0.5, 12 fingers): 330 um2 of gate, about 0.5 to 2.6 pF
-small-signal, 0.77 pF differential change after Cc: 1.25 x the first plan's 0.60 pF,
-so that adjacent codes and the two bands keep their overlap (transistor tune bench). L 0.5 keeps the overlap share
-(the fixed part of C) low. Five instances, not one: each carries its own well-tie
-network, and the pair keeps Q > 75 at 1.9 GHz in depletion.} 40 -140 0 0 0.2 0.2 {}
+small-signal, 0.77 pF differential change after Cc: the tuning range that keeps adjacent
+codes and the two bands overlapping. L 0.5 keeps the overlap share (the fixed part of C)
+low. Five instances, not one: each carries its own well-tie network, and the pair keeps
+Q > 75 at 1.9 GHz in depletion.} 40 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=lM1g sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=lM1s sig_type=std_logic lab=vtune}

@@ -1,22 +1,18 @@
-* capbank_c: differential C and Q of the switched-MIM array.
-* Thirteen copies of the array: codes 0, 1, 7, 8, 15 at trim code 2, and trim codes
-* 0..7 at b = 0. Bit pins are driven as 0 / vdd through 1 kOhm. tp / tn are driven
-* differentially (+0.5 / -0.5 V AC about 0.9 V); differential C = Im(Y)/w with
-* Y = I(tp)/V(tp - tn), so C from each of tp and tn to ground reads C/2.
-* Prints (pF): capbank_c_code0 .. capbank_c_code15, capbank_c_trim0 .. capbank_c_trim7
-* and capbank_q_<case> at 1.7 GHz; lsb_pf (code 1 minus code 0), lsb_avg_pf
-* ((code 15 minus code 0)/15), trim_step_pf ((trim 7 minus trim 0)/7),
-* trim_step_min_pf / trim_step_max_pf (adjacent trim codes), off_on_ratio (the b0
-* unit's own capacitance off over on, from the current through its MIM), q_min
-* (the lowest array Q at 1.7 GHz over the listed cases), and at 1.9 GHz the Q of the
-* switched step: unit_q_1p9 (LSB, code 1 minus code 0), msb_q_1p9 (code 8 minus
-* code 0) and trim_q_1p9 (trim 1 minus trim 0).
+* Isstune capacitor array C and Q bench
+*--------------------------------------------------------------------------------
+* capbank_c.sp   switched-MIM array C, Q and steps
+*--------------------------------------------------------------------------------
+* Differential C = Im(Y)/w with Y = I(tp)/V(tp - tn), so a capacitor from each of
+* tp and tn to ground reads half its value, as it does across the tank.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/capbank.spice
 .options num_threads=1
 .temp 27
 vdd vdd 0 1.8
 vcm cm 0 0.9
+
+* ---- codes 0, 1, 7, 8, 15 at trim code 2 ----
+* bits through 1 kOhm, tp / tn 0.5 V AC a side about 0.9 V
 
 * code0: b = 0, t = 2
 rb3_code0 0 b3_code0 1k
@@ -77,6 +73,8 @@ rt0_code15 0 t0_code15 1k
 vp_code15 tp_code15 cm dc 0 ac 0.5
 vn_code15 tn_code15 cm dc 0 ac -0.5
 xcode15 tp_code15 tn_code15 b3_code15 b2_code15 b1_code15 b0_code15 t2_code15 t1_code15 t0_code15 vdd 0 capbank
+
+* ---- trim codes 0 to 7 at code 0 ----
 
 * trim0: b = 0, t = 0
 rb3_trim0 0 b3_trim0 1k
@@ -174,8 +172,10 @@ vp_trim7 tp_trim7 cm dc 0 ac 0.5
 vn_trim7 tn_trim7 cm dc 0 ac -0.5
 xtrim7 tp_trim7 tn_trim7 b3_trim7 b2_trim7 b1_trim7 b0_trim7 t2_trim7 t1_trim7 t0_trim7 vdd 0 capbank
 
+* ---- measurements ----
 .control
 set num_threads=1
+* C and Q of every copy at 1.7 GHz, lowest Q
 ac lin 1 1.7e9 1.7e9
 let qmin = 1e9
 foreach k code0 code1 code7 code8 code15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
@@ -187,6 +187,7 @@ foreach k code0 code1 code7 code8 code15 trim0 trim1 trim2 trim3 trim4 trim5 tri
     let qmin = qk
   end
 end
+* LSB, average LSB and trim steps, pF
 let w17 = 2*pi*1.7e9
 let lsb = (imag(-i(vp_code1)) - imag(-i(vp_code0)))/w17*1e12
 let lsbavg = (imag(-i(vp_code15)) - imag(-i(vp_code0)))/w17*1e12/15
@@ -194,6 +195,7 @@ let tstep = (imag(-i(vp_trim7)) - imag(-i(vp_trim0)))/w17*1e12/7
 echo "lsb_pf = $&lsb"
 echo "lsb_avg_pf = $&lsbavg"
 echo "trim_step_pf = $&tstep"
+* smallest and largest adjacent trim step
 let tmin = 1e9
 let tmax = -1e9
 set prev = trim0
@@ -216,6 +218,7 @@ let don = real(v(tp_code1) - v(xcode1.b0u0a))
 let ratio = doff/don
 echo "off_on_ratio = $&ratio"
 echo "q_min = $&qmin"
+* Q of the switched steps at 1.9 GHz: LSB, MSB, trim LSB
 ac lin 1 1.9e9 1.9e9
 let dy1 = i(vp_code0) - i(vp_code1)
 let dy8 = i(vp_code0) - i(vp_code8)

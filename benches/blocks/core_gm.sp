@@ -1,6 +1,6 @@
 * Isstune core gm bench
 *--------------------------------------------------------------------------------
-* core_gm.sp   core gm and admittance at the high band's tail current
+* core_gm.sp   core gm and admittance at 5.0 mA of tail
 *--------------------------------------------------------------------------------
 
 * supply and tail

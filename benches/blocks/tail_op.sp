@@ -1,23 +1,23 @@
-* tail_op: tail current in both bands and its turn-on time after en
-* top is held at vtop (1.1 V; the slow, cold check uses 1.25 V, where the core puts top
-* at 1.62 V, -40 C). iref is 50 uA from a current source with 1 MOhm beside it; en and band
-* are driven as 0/vdd through 1 kOhm with 50 ps edges; nbias carries an estimate of the
-* buffer sinks' gate capacitance. Each band is one transient: en rises at 5 ns, the tail
-* current (into top) is read at 150 ns (itail_ma_b0, itail_ma_b1), and tail_on_ns is the
-* time from en's edge to 90% of that current (the larger of the two bands). An operating
-* point with en high prints leg A's vdd - top against its Vdsat (the rule: margin >= 0.1 V).
-* Corner: tt, 27 C, 1.8 V here; other corners swap the .lib section, .temp, vdd and vtop.
+* Isstune tail bench
+*--------------------------------------------------------------------------------
+* tail_op.sp   tail current, turn-on time and leg A headroom
+*--------------------------------------------------------------------------------
+* tt, 27 C, 1.8 V here; other corners swap the .lib section, .temp, vdd and vtop.
+* top is held at vtop, 1.1 V; at 1.62 V and -40 C the core puts top at 1.25 V,
+* so the slow, cold check uses that.
 .option num_threads=1
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8 vtop=1.1
 .include build/xschem/tail.spice
 
+* ---- tail, supplies and controls ----
 xtail vdd 0 iref en band top nbias tail
 vdd vdd 0 dc {vdd}
 vtop top 0 dc {vtop}
 iref 0 iref dc 50u
 rref iref 0 1meg
+* en rises at 5 ns, 50 ps edge, through 1 kOhm
 ven ens 0 dc 0 pulse(0 {vdd} 5n 50p 50p 1 2)
 ren ens en 1k
 vband bands 0 dc {vdd}
@@ -25,9 +25,11 @@ rband bands band 1k
 * estimate: gates of the buffer's two 0.8 mA sinks (2 x 32 fingers, 4 x 0.5 um)
 cnb nbias 0 2p
 
+* ---- measurements ----
 .control
 set num_threads=1
 * band 1 (legs A and B), then band 0 (leg A)
+* current into top at 149 ns; turn-on from en's edge to 90% of it
 tran 0.05n 150n 0 0.1n
 let itail = i(vtop)*1e3
 meas tran ifin1 find itail at=149n
@@ -47,12 +49,14 @@ meas tran t900 when itail=i90 rise=1
 let ton0 = (t900 - 5.025e-9)*1e9
 echo "itail_ma_b0 = $&ifin0"
 echo "tail_on_ns_b0 = $&ton0"
+* slower band's turn-on
 let ton = tran1.ton1
 if tran2.ton0 > tran1.ton1
   let ton = tran2.ton0
 end
 echo "tail_on_ns = $&ton"
-* headroom of leg A at this top, en held high: vdd - top against its Vdsat
+* headroom of leg A at this top, en held high: vdd - top against its Vdsat,
+* at least 0.1 V wanted
 let vddv = v(vdd)[0]
 alter ven dc = $&vddv
 op

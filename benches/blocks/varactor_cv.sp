@@ -1,17 +1,18 @@
-* varactor_cv: small-signal differential C-V of the varactor pair, and its Q.
-* Thirteen copies of the pair, one per vtune point (0.3 to 1.5 V in 0.1 V steps),
-* each driven differentially (+0.5 / -0.5 V AC on tp / tn about a 0.9 V common
-* mode); differential C = Im(Y)/w with Y = I(tp)/V(tp - tn), so a capacitor C from
-* each of tp and tn to ground reads C/2. vtune is fed through 1 kOhm.
-* Prints cv_c_0p3 .. cv_c_1p5 (pF, at 1.7 GHz), cv_dc_pf (1.5 V minus 0.3 V),
-* cv_reversals (adjacent points where C falls as vtune rises), q_1p9 (Q at
-* 1.9 GHz, vtune 0.9 V) and q_min_1p9 (lowest Q at 1.9 GHz over the 13 points).
+* Isstune varactor C-V bench
+*--------------------------------------------------------------------------------
+* varactor_cv.sp   varactor pair C-V and Q, 0.3 to 1.5 V
+*--------------------------------------------------------------------------------
+* Differential C = Im(Y)/w with Y = I(tp)/V(tp - tn), so a capacitor from each of
+* tp and tn to ground reads half its value, as it does across the tank.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/varactor.spice
 .options num_threads=1
 .temp 27
 vdd vdd 0 1.8
 vcm cm 0 0.9
+
+* ---- one pair per vtune point ----
+* vtune through 1 kOhm, tp / tn 0.5 V AC a side about 0.9 V
 
 * vtune = 0.3 V
 vt0p3 vs0p3 0 0.3
@@ -92,9 +93,10 @@ vp1p5 tp1p5 cm dc 0 ac 0.5
 vn1p5 tn1p5 cm dc 0 ac -0.5
 xv1p5 tp1p5 tn1p5 vt1p5x vdd 0 varactor
 
+* ---- measurements ----
 .control
 set num_threads=1
-* 1.7 GHz: the C-V points
+* 1.7 GHz: the C-V points, and reversals where C falls as vtune rises
 ac lin 1 1.7e9 1.7e9
 set prev = 0
 set rev = 0
@@ -109,10 +111,11 @@ foreach k 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3 1p4 1p5
   set first = 0
   set prev = $&cpf
 end
+* C change over the range
 let cdelta = (imag(-i(vp1p5)) - imag(-i(vp0p3)))/(2*pi*1.7e9)*1e12
 echo "cv_dc_pf = $&cdelta"
 echo "cv_reversals = $rev"
-* 1.9 GHz: Q of the pair
+* 1.9 GHz: Q of the pair, lowest and at 0.9 V
 ac lin 1 1.9e9 1.9e9
 let qmin = 1e9
 foreach k 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3 1p4 1p5

@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------------------
+# model.py   the model bench: coverage, trim, noise, band select
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import vcosim  # noqa: E402
+from isstune import logicsim, measure, spice, trim  # noqa: E402
+from isstune import model as tank  # noqa: E402
+from isstune.blocks import BlockError  # noqa: E402
+
+T_TRIM, VDD_TRIM = 27.0, 1.8   # the production trim's conditions
+
+
+def log(*words):
+    print(*words, file=sys.stderr, flush=True)
+
+
+def least_overlap(ranges):
+    """Least overlap of adjacent codes in either band and of the two bands (low band code 0
+    against high band code 15), Hz."""
+    codes = [measure.least_overlap(ranges[band])[0] for band in tank.BANDS]
+    return min(codes + [measure.overlap(ranges[0][0], ranges[1][15])])
+
+
+def main():
+    env = vcosim.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+    # ---- models at the trim's conditions and at the corner ----
+    corner = tank.build(header, netlist, folder / "corner", vdd, None, corner_temp=temp)
+    if (temp, vdd) == (T_TRIM, VDD_TRIM):
+        at_trim = corner
+    else:
+        at_trim = tank.build(header, netlist, folder / "trim", VDD_TRIM, T_TRIM, vtunes=(tank.V_LO, tank.V_HI))
+
+    # ---- production trim on the model ----
+    nominal = trim.CODE_NOMINAL
+    f_lo, f_hi = at_trim.edges(nominal)
+    chosen = trim.trim(f_lo, f_hi, nominal, trim.ModelEdges(*at_trim.model_edges()))
+    code = chosen.code
+    log(f"model readings at {T_TRIM:g} C, {VDD_TRIM} V: {f_lo / 1e6:.2f} and {f_hi / 1e6:.2f} MHz; trim code {code}")
+
+    # ---- coverage at the corner, before and after trim ----
+    pre_lo, pre_hi = corner.edges(nominal)
+    ranges = corner.ranges(code)
+    f_min = min(lo for band in ranges.values() for lo, _ in band.values())
+    f_max = max(hi for band in ranges.values() for _, hi in band.values())
+    kvcos = [(lo - hi) / (tank.V_HI - tank.V_LO) for band in ranges.values() for lo, hi in band.values()]
+
+    # ---- varactor C-V at the corner's swing (low band, code 7, mid tuning) ----
+    swing = corner.solve(0, 7, code, tank.V_MID).amplitude
+    cv = [corner.y_varactor(v, swing, 1.5e9).imag for v in corner.b.vtunes]
+    cv_reversals = measure.monotonic_reversals(cv, decreasing=False)
+
+    # ---- phase noise estimate at the top of each band ----
+    pn = {band: corner.phase_noise(band, code, corner.b.noise[band]) for band in tank.BANDS}
+    with open(folder / "model_noise.csv", "w") as out:
+        out.write("band,f0_hz,amplitude_v,q,rp_ohm,core_noise_a2_per_hz,pn_1mhz_dbc\n")
+        for band, (value, top) in pn.items():
+            out.write(f"{band},{top.f:.1f},{top.amplitude:.4f},{top.q:.3f},{1 / top.g_loss:.2f},"
+                      f"{corner.b.noise[band]:.4e},{value:.2f}\n")
+            log(f"band {band} top: {top.f / 1e6:.1f} MHz, A {top.amplitude:.3f} V, Q {top.q:.2f}, "
+                f"Rp {1 / top.g_loss:.1f} Ohm, L(1 MHz) {value:.1f} dBc/Hz (estimate)")
+
+    # ---- band select against this corner's table ----
+    table_path = folder / "model_table.csv"
+    tank.write_table(corner.table(code), table_path)
+    tank.write_table(corner.table(code, tuple(corner.b.vtunes)), folder / "model_table_full.csv")
+    logic = logicsim.run_bench(logicsim.read_table(table_path), folder / "logic")
+    for miss in logic.misses:
+        log(f"band select miss: {miss}")
+
+    figures = {
+        "f_min_mhz": f_min / 1e6,
+        "f_max_mhz": f_max / 1e6,
+        "overlap_mhz": least_overlap(ranges) / 1e6,
+        "kvco_spread": measure.spread(kvcos),
+        "pn_low_dbc": pn[0][0],
+        "pn_high_dbc": pn[1][0],
+        "trim_code": code,
+        "f_min_pretrim_mhz": pre_lo / 1e6,
+        "f_max_pretrim_mhz": pre_hi / 1e6,
+        "margin_lo_before_pct": 100 * (trim.F_COVER_LO - pre_lo) / trim.F_COVER_LO,
+        "margin_hi_before_pct": 100 * (pre_hi - trim.F_COVER_HI) / trim.F_COVER_HI,
+        "margin_lo_after_pct": 100 * (trim.F_COVER_LO - f_min) / trim.F_COVER_LO,
+        "margin_hi_after_pct": 100 * (f_max - trim.F_COVER_HI) / trim.F_COVER_HI,
+        "cv_reversals": cv_reversals,
+        "bandsel_failures": logic.failures,
+        "bandsel_targets": logic.targets,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, BlockError, tank.ModelError, ValueError, RuntimeError) as failure:
+        log(f"model bench failed: {failure}")
+        sys.exit(1)

@@ -2,105 +2,205 @@
 
 Isstune is a 1.1 to 1.9 GHz LC voltage-controlled oscillator hard macro on SKY130 (sky130A,
 1.8 V devices) for the frequency synthesizer of a sub-2 GHz transceiver. Resonator switching
-keeps its Kvco spread within 4 to 1 across the whole range: the low band runs on L1 alone,
+holds its Kvco spread within 4 to 1 across the whole range. The low band runs on L1 alone and
 the high band on L1 in parallel with L2, switched by an nfet at L2's virtual ground behind two
 DC-blocking MIM capacitors. Both bands share one 4-bit binary MIM array, a 3-bit production
-trim and one PMOS varactor pair. The core, varactor, capacitor array and band switch are
-drawn in Magic and simulated from their extracted netlists; the tail, buffer and inductors
-are schematic.
+trim and one PMOS varactor pair. A band-select search in SystemVerilog sets the band and code
+for the synthesizer, and a Python model built from block simulations carries the trim and the
+phase-noise estimate.
 
-Every figure below names the run that made it and whether it comes from the schematic, the
-model or an extracted layout. No figure here comes from a model yet.
+The core, varactor, capacitor array and band switch are drawn in Magic and simulated from their
+extracted netlists (capacitance only, parallel fingers merged); the tail, buffer and inductors
+are schematic. Every result names its source and the run that made it.
 
-## Ports
+## 1. Ports
 
-| port | dir | meaning |
+The macro's ports are listed in the table below.
+
+| Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 V |
 | iref | in | 50 uA into the pin from a current source (the tail's NMOS diode sinks it) |
-| en | in | 1 = oscillate; 0 = tail, pre-mirror and buffer off, band switch nodes held at vlow (vdd/20); about 1.5 uA still holds top near one threshold |
+| en | in | 1 = oscillate; 0 = tail, pre-mirror and buffer off, band switch nodes held at vdd/20 |
 | band | in | 1 = high band (L1 in parallel with L2), 0 = low band (L1) |
-| b3..b0 | in | capacitance code, b3 = MSB; more code = more C = lower frequency |
-| t2..t0 | in | trim code, nominal 4 (0.12 pF differential a step); more code = lower frequency |
-| vtune | in | 0.3 to 1.5 V; more vtune = lower frequency (Kvco is negative) |
-| outp, outn | out | source-follower outputs, DC about 0.75 V, each into a 100 fF divider input (AC-coupled) |
+| b3..b0 | in | capacitance code, b3 = MSB; more code gives more C and a lower frequency |
+| t2..t0 | in | trim code, nominal 4, 0.12 pF differential a step; more code gives a lower frequency |
+| vtune | in | 0.3 to 1.5 V; more vtune gives a lower frequency (Kvco is negative) |
+| outp, outn | out | source-follower outputs, DC about 0.75 V, each into a 100 fF AC-coupled divider input |
 
-Conditions: supply 1.62 to 1.98 V, temperature -40 to 85 C, tuning voltage 0.3 to 1.5 V.
-Digital inputs are 0 / vdd. Inductors: lumped models of Q = 12 (spice/inductors.spice),
-outside the drawn core.
+## 2. Operating conditions
 
-## Blocks (xschem/, one leaf cell a file; sizes and their reasons beside the devices)
+The macro is specified over the conditions below; the corners of the results combine them.
 
-| block | what it is | main sizes |
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Tuning voltage | 0.3 to 1.5 V (0.9 V during band selection) |
+| Reference current | 50 uA, source resistance at least 1 MOhm |
+| Digital inputs | 0 / vdd |
+| Inductors | lumped, Q = 12 at 1.45 GHz, outside the drawn core |
+| Corners | tt (1.8 V, 27 C); ss_cold, ss_hot (1.62 V, -40 and 85 C, MIM and poly high); ff_cold, ff_hot (1.98 V, -40 and 85 C, MIM and poly low) |
+| Trim | once, at 27 C and 1.8 V |
+
+## 3. Blocks
+
+Each block is one leaf cell (xschem/), and the reason for each size is given beside its
+device. The table gives the blocks and their main sizes.
+
+| Block | Description | Main sizes |
 |---|---|---|
-| core | NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates biased at 0 V through 25 kOhm, n-well at top; drawn as ABBA quads with end dummies and guard rings | NMOS 160/0.15 um, PMOS 160/0.15 um, 1.6 pF coupling |
-| tail | iref into an NMOS diode, x8 pre-mirror (0.4 mA) into a PMOS diode; PMOS leg A 2.6 mA always, leg B 1.7 mA in the high band; nbias for the buffer; 4 pF MIM on top; en slowed by 100 kOhm and 0.2 pF; 4 pF holding leg B's off gate; a 20 um long PMOS holding top up while disabled | L = 0.5 um legs, 840 and 550 um |
-| varactor | inversion-mode pfet pair, n-well at vdd, S/D at vtune, gates MIM-coupled (nine 24.07 um MIMs a side, 10.5 pF) and biased at 0.1 V; halves mirrored | 5 x 132/0.5 um a side |
-| capbank | 15 LSB units (MIM - nfet - MIM, switch at the virtual ground), 7 trim units, fixed cfix 0.20 pF; switch nodes at vdd/20 on, vdd/2 off; inverter drivers behind 20 kOhm gate resistors; common-centroid array in a ring of dummy units | LSB 0.143 pF, trim step 0.12 pF (extracted, tt: the array's own configuration in the CI run of 6cb93a3) |
-| bandsw | the resonator switch between the L2 halves through two 25 pF DC blocks (sixteen 27.8 um MIMs each); 20 um pull-downs to vdd/20 on when band = 1 or en = 0; off-state nodes at vdd/2; drivers behind RC gate isolation | 600/0.15 um switch, about 0.42 pF across it off (extracted, tt: a block run of the off branch with the DC blocks taken out) |
+| core | NMOS pair DC cross-coupled; PMOS pair cross-coupled through MIM, gates biased at 0 V through 25 kOhm, n-well at top; ABBA quads with end dummies and guard rings | NMOS and PMOS 160/0.15 um, 1.6 pF coupling; 72 x 53 um drawn |
+| tail | iref into an NMOS diode, x8 pre-mirror (0.4 mA) into a PMOS diode; PMOS leg A 2.6 mA always, leg B 1.7 mA in the high band; nbias for the buffer | legs L = 0.5 um, 840 and 550 um wide |
+| varactor | inversion-mode pfet pair, n-well at vdd, S/D at vtune, gates MIM-coupled (10.5 pF a side) and biased at 0.1 V; halves mirrored | 5 x 132/0.5 um a side; 166 x 160 um drawn |
+| capbank | 15 LSB units and 7 trim units (MIM, nfet, MIM, switch at the virtual ground), fixed cfix 0.20 pF; switch nodes at vdd/20 on and vdd/2 off; common-centroid array in a ring of dummy units | LSB 0.143 pF, trim step 0.12 pF; 117,000 um2 drawn |
+| bandsw | the resonator switch between the L2 halves through two 25 pF DC blocks; 20 um pull-downs to vdd/20 when on; off-state nodes at vdd/2 | 600/0.15 um, about 0.42 pF across it when off; 260 x 162 um drawn |
 | buffer | two NMOS source followers, gates MIM-coupled and biased from a replica, nfet sinks of 0.8 mA mirrored from nbias | 48/0.15 um followers |
+| bandsel | band-select search, synchronous to clk_ref, counter in the div_clk domain | 1030 cells of sky130_fd_sc_hd before the flow |
 
-No block has a feedback amplifier and none is self-biased (the tail is fed from iref), so no
-stability or bias start-up row applies; the oscillator's own start-up is the start-up row, and
-the start-up bench prints the frequency each band settles on, which shows that the tank settles
-on its main mode and not on the L1 / L2 + Cb mode near 0.44 GHz.
+The assembly (spice/isstune.spice) joins the leaf cells with L1 (4.0 nH differential) and
+L2 (8.5 nH differential, two 4.25 nH halves), and adds 30 fF of estimated tank wiring a side.
+No block has a feedback amplifier and none is self-biased (the tail is fed from iref), so the
+oscillator's own start-up is the only start-up row.
 
-The assembly spice/isstune.spice joins them with L1 (4.0 nH differential) and L2 (8.5 nH
-differential, two 4.25 nH halves) and adds 30 fF of estimated tank wiring a side.
+## 4. Band plan
 
-## Production trim
+The two bands and their overlap at the typical corner after trim are given below, from the
+tune bench on transistors and from the model at every code.
 
-isstune/trim.py reads the buffer frequency at the two coverage edges at 27 C and 1.8 V, at
-the nominal trim code 4: the low band's bottom (code 15, vtune 1.5 V) and the high band's top
-(code 0, vtune 0.3 V). From first-order tank sensitivities (df/f = -dC/2C at each edge, with
-C_max 5.9 pF and C_min 2.5 pF taken from the edges' slopes in the tune bench at tt, and a
-0.12 pF trim step) it predicts both edges at
-each trim code and takes the code that maximises the smaller margin to 1.1 and 1.9 GHz; ties
-go to the code nearer nominal. It rejects a missing, non-finite or non-positive reading and
-edges in the wrong order. The tune bench runs it at every corner (readings at 27 C and 1.8 V
-on that corner's process) and then measures the corner after trim.
+@BANDPLAN@
 
-## Band-select logic (not built yet)
+## 5. Model
 
-A band-select search in SystemVerilog for the synthesizer is part of the deliverables and is
-on the open list. Its rules, from the plan and its two reviews:
-- It counts div_clk (VCO / 16) over 256 clk_ref cycles with vtune held at 0.9 V, a counter in
-  the div_clk domain behind a two-flop synchroniser, read after a synchronised window flag.
-- It reads low band code 0 and high band code 15 first; a target at or below the first takes
-  the low band, at or above the second the high band. Between them the threshold is weighted by
-  each setting's tuning reach (low band code 0 tunes about 1.7 times as far as high band code
-  15), so that it falls in the middle of the overlap and not at the midpoint of the readings.
-- Then a 4-step successive approximation of the code in that band and one reading of the
-  neighbour code, keeping the nearer.
-- It takes en, and holds its search until en has been high for a start-up time measured on
-  transistors, at least 1 us; it waits at least 1 us after a band change and 0.2 us after a
-  code change (bandswitch bench: settle_ns).
-- Its bench starts before en, models the oscillator's start-up and a settling lag after band
-  and code changes, and reads corner tables that every CI run makes from the current model; a
-  missing table fails the bench.
-- The logic bench lists its blocks and runs at tt, making its own table from its own block
-  simulations; the model bench at every corner runs the same self-checking bench against its
-  own corner's table and prints bandsel_failures, a row at every corner, so the narrowest band
-  overlap (ff_cold) is searched too.
-- The target is given as a count of div_clk over the window, computed by the synthesizer from
-  its own reference, so the logic needs no reference frequency; the bench runs at 26 and
-  52 MHz reference clocks.
-- en low aborts a search at once; a window whose closed flag does not arrive within a clk_ref
-  timeout (div_clk stopped) ends the search with done and an error flag, so a later start is
-  never ignored.
+isstune/model.py builds the tank of one corner from the block simulations that the same run
+makes at that corner (isstune/blocks.py): the core, tail and buffer driven at tp and tn by a
+sine of 0.5 to 1.7 V at two frequencies a band, the varactor at 13 vtune points and the same
+amplitudes, each reduced to its admittance at the fundamental and its third-harmonic current;
+the capacitor array with each bit on alone (.ac); the tank's passive part (L1, the L2 branch
+with its DC blocks and band switch, the wiring) by .ac from 0.8 to 7.2 GHz; and the core's
+differential noise current at its operating point (.noise). The oscillator runs where
 
-## Results
+    Y_tank(f) + Y_active(A, f) + Y_varactor(vtune, A, f) + Y_array(code, trim, f) = 0
 
-The README's table lists each row with its corner, its source and the run that made it; the
-whole-macro figures come from the extracted core, varactor, capacitor array and band switch
-with the tail, buffer and inductors from their schematics. Results at the corner crossings are
-in doc/crossings.md, and open items are in signoff/pending.
+Re Y = 0 sets the amplitude A. The frequency is where the imaginary part, plus the third
+harmonic's reactive power 3 B(3f) |V3/A|^2, is zero; without that term the model reads up to
+1.3% high where the varactor's swing is largest. The phase noise at 1 MHz is an estimate:
+
+    L = 10 log10(S_i Rp^2 (f0 / (2 Q df))^2 / A^2),  S_i = core noise + 4 k T / Rp
+
+at the top of each band (code 0, vtune 0.3 V), with Rp and Q from the tank's admittance at f0.
+The model bench prints the model's figures at every corner, and the tune bench holds the model
+of its own corner to its 24 transistor points (model_err_pct).
+
+## 6. Production trim
+
+The trim reads the buffer frequency at the two coverage edges at 27 C and 1.8 V at the nominal
+trim code 4: the low band's bottom (code 15, vtune 1.5 V) and the high band's top (code 0, vtune
+0.3 V). isstune/trim.py predicts both edges at every trim code from the model's own edges,
+f(code) = f_read f_model(code) / f_model(4), and takes the code that maximises the smaller margin
+to 1.1 and 1.9 GHz; ties go to the code nearer nominal. It rejects a missing, non-finite or
+non-positive reading and edges in the wrong order. The first-order step (df/f = -dC/2C) stands
+in only when no model is given. The codes chosen at the corners follow.
+
+@TRIM@
+
+## 7. Band-select logic
+
+rtl/bandsel.sv sets band and code for a target frequency with vtune held at 0.9 V. Its ports
+are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref | in | reference clock, up to 52 MHz |
+| rst_n | in | asynchronous reset of both clock domains, active low |
+| en | in | the VCO's enable; low ends a search with done and error |
+| start | in | a rising edge while idle begins a search |
+| target[11:0] | in | the target as a count of div_clk over 256 clk_ref cycles |
+| div_clk | in | VCO / 16, asynchronous to clk_ref |
+| band, code[3:0] | out | to the macro; held between searches |
+| busy | out | high from start to the end of the search |
+| done, error | out | done high from the end of a search to the next start; error with done when the search was aborted or a window got no closed flag |
+
+The synthesizer computes the target from its own reference, so the logic needs no reference
+frequency: at 52 MHz, 1.9 GHz is about 584 counts, and at 26 MHz about 1169. A search runs as
+follows:
+1. It waits until en has been high for 64 clk_ref cycles.
+2. It counts low band code 0, then high band code 15. A target at or below the first takes the
+   low band and at or above the second the high band. Between them the threshold lies
+   REACH_WEIGHT / 256 of the way from the first, so that it falls inside the overlap of the two
+   settings' tuning ranges.
+3. In the chosen band, a 4-step successive approximation finds the code c whose count is the
+   least at or above the target.
+4. One reading of the neighbour not yet counted; c + 1 takes the target only within its weighted
+   share of the gap between the two counts, because from 0.9 V a code reaches far less up than
+   down.
+A count window is 256 clk_ref cycles; the counter runs in the div_clk domain behind a two-flop
+synchroniser and is read after a synchronised closed flag. The parameters are given below.
+
+| Parameter | Value | At 52 MHz | Reason |
+|---|---|---|---|
+| EN_WAIT | 64 cycles | 1.23 us | at least 1 us after en, 13 times the slowest start-up to 90% (96 ns) |
+| BAND_WAIT | 64 cycles | 1.23 us | after a band change: 2.8 times the 432 ns settling of the bandswitch bench |
+| CODE_WAIT | 16 cycles | 0.31 us | after a code change: 2.7 times the 112 ns MSB settling at ss_cold |
+| CLOSE_TIMEOUT | 32 cycles | 0.62 us | a window with no closed flag ends the search with done and error |
+| REACH_WEIGHT | 57 / 256 | | 256 r_up / (r_up + r_down) of the typical model: low band code 0 reaches 24 MHz up, high band code 15 84 MHz down |
+
+A search takes at most 7 count windows, about 35 us at 52 MHz. The waits are counted in
+clk_ref cycles at the fastest reference, so a slower reference only lengthens them.
+
+## 8. Results
+
+The results below come from one run, `.ci/run` in a fresh clone of commit @COMMIT@ with an
+empty HOME (@RUNDATE@), the run that the README names. Min, typical and max are over the five
+corners, typical at tt; the whole-macro transistor figures use the extracted core, varactor,
+capacitor array and band switch with the schematic tail, buffer and inductors ("extracted
+blocks"). The specification's rows on transistors come first.
+
+@RESULTS_TRANSISTORS@
+
+The model's rows, built at each corner from that corner's block simulations, follow.
+
+@RESULTS_MODEL@
+
+The band-select logic's rows and the stock OpenROAD flow (sky130hd, slow and fast corners,
+5% derate, clk_ref at 52 MHz) follow.
+
+@RESULTS_LOGIC@
+
+Items not met stand in signoff/pending with their best figures and reasons. The crossings of
+the corners are in doc/crossings.md.
+
+## 9. Curves
+
+The curves below are drawn by `make plots` from the run of section 8.
+
+![Frequency against vtune](f_vtune.png)
+
+Frequency against vtune for every code of both bands at tt after trim, from the model, with
+the tune bench's transistor points as markers.
+
+![Kvco against code](kvco_code.png)
+
+Average Kvco over 0.3 to 1.5 V against code for both bands at tt, from the model and from the
+tune bench's transistor points.
+
+![Start-up envelopes](startup_ss_cold.png)
+
+Start-up envelopes at ss_cold, the slowest corner, from the start-up bench on transistors:
+low band at vtune 0.9 and 1.5 V and high band at 1.5 V, code 15, with 90% of each final
+amplitude marked.
+
+![Phase-noise estimate](phase_noise.png)
+
+Phase-noise estimate at the top of each band at every corner, from the core's .noise current
+density and the tank's Q (model).
 
 ![Tune bench points at tt](tune_tt.png)
 
-Frequency against capacitance code at both tuning ends, both bands, after trim (code 3), from
-the tune bench's points at tt in the run that the README names; the dotted lines are 1.1 and
-1.9 GHz.
+Frequency against code at both tuning ends, both bands, after trim, from the tune bench's
+transistor points at tt; the dotted lines are 1.1 and 1.9 GHz.
+
+## 10. Layout
 
 ![Drawn core](layout_core.png)
 

@@ -152,3 +152,35 @@ final run, whose figures the README reports with its commit.
 - **Cause:** the switch was cut from 800 to 600 um for band overlap (see above); about 700 um would
   meet 1.7 Ohm but add about 0.1 pF to the off branch, some 30 MHz of band overlap at ff_cold.
 - **Fix:** none yet; the high band's swing holds at every corner. Open, first attempt.
+
+## Model 1.3% above the transistors at ff_cold
+- **Failed:** the first model, with every block reduced to its admittance at the fundamental
+  under a 1.5 GHz sine drive, read 0.63% high at tt and up to 1.26% high at ff_cold (low band
+  code 0, vtune 1.5 V) against the tune bench's transistor points (model_agreement: 1%). These
+  and the figures below are from the model's block decks run by hand on the tune bench's own
+  header and netlists of each corner (commit 6cb93a3), held to that run's tune points.
+- **Cause:** the error fell as array capacitance rose and was largest where the tank voltage
+  carried the most third harmonic (up to 7% of the fundamental, most of it from the varactor's
+  nonlinear charge). Reactive power at the third harmonic pulls the oscillator below the
+  frequency at which the fundamental alone balances (Groszkowski), which a fundamental-only
+  model cannot see.
+- **Attempts and fix:** (1) the core's susceptance, which is not a capacitor's at large swing
+  (0.58 pF at 1.1 GHz, 0.50 pF at 1.9 GHz, at 1.3 V), taken at two drive frequencies a band
+  and the array's and varactor's loss scaled with f: no better, 1.29% at ff_cold. (2) A scratch
+  run at ff_cold driving the array and the tank's passive part (L1, the L2 branch and the band
+  switch) with a 1.08 V sine gave capacitances within 0.003 pF of their .ac values, so the
+  residue is not in their large-signal behaviour. (3) The third harmonic's reactive power added to the frequency balance,
+  with V3 from the core's and varactor's third-harmonic currents under the same sine drive and
+  the tank's admittance at 3f: 0.42% at tt, 0.54% at ss_cold, 0.34% at ss_hot, 0.67% at ff_cold
+  and 0.23% at ff_hot, the model bench's form.
+
+## Band select at ss_cold: 18 targets out of reach
+- **Failed:** the model bench at ss_cold ran the band-select bench against its own table and
+  missed 18 of 328 searches: each ended on the code whose count at 0.9 V was nearer the target,
+  but that code could not tune up to it (scratch run of the model bench at ss_cold).
+- **Cause:** the varactor's C-V is flat below 0.9 V, so from mid tuning a code reaches 16 MHz
+  up and 132 MHz down at ss_cold (24 and 84 MHz for the band settings at tt). The nearer count
+  leaves a target just above a lower-frequency code's reach.
+- **Fix:** the neighbour choice uses the same reach weighting as the band threshold: the
+  lower-frequency code takes the target only within REACH_WEIGHT / 256 (57 / 256, from the
+  typical model's table) of the gap above it. The same table then gave no miss at ss_cold or tt.
