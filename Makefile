@@ -90,10 +90,17 @@ crossings: netlist extracted
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The macro's run is the longest and leaves cores idle while its faults run one at a time:
+# the other configurations run beside it, and its log is printed when it ends.
+MACRO := signoff/isstune.toml
 signoff: netlist extracted
-	@status=0; for c in $(CONFIGS); do \
+	@mkdir -p build/logs; status=0; \
+	signoff run $(MACRO) >build/logs/isstune.log 2>&1 & macro=$$!; \
+	for c in $(filter-out $(MACRO),$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c || status=1; \
-	done; exit $$status
+	done; \
+	wait $$macro || status=1; \
+	echo "== signoff run $(MACRO)"; cat build/logs/isstune.log; exit $$status
 
 pending:
 	@echo "== Open items (signoff/pending): not yet met or not yet built"

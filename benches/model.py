@@ -73,9 +73,18 @@ def main():
     table_path = folder / "model_table.csv"
     tank.write_table(corner.table(code), table_path)
     tank.write_table(corner.table(code, tuple(corner.b.vtunes)), folder / "model_table_full.csv")
-    logic = logicsim.run_bench(logicsim.read_table(table_path), folder / "logic")
-    for miss in logic.misses:
-        log(f"band select miss: {miss}")
+    try:
+        table = logicsim.read_table(table_path)
+    except logicsim.LogicSimError as rejected:
+        # A table whose frequency does not fall with vtune leaves the search nothing to
+        # hold a target in: the bench is not run and counts as one failure.
+        log(f"band select not run on this corner's table: {rejected}")
+        bandsel_failures, bandsel_targets = 1, 0
+    else:
+        logic = logicsim.run_bench(table, folder / "logic")
+        for miss in logic.misses:
+            log(f"band select miss: {miss}")
+        bandsel_failures, bandsel_targets = logic.failures, logic.targets
 
     figures = {
         "f_min_mhz": f_min / 1e6,
@@ -92,8 +101,8 @@ def main():
         "margin_lo_after_pct": 100 * (trim.F_COVER_LO - f_min) / trim.F_COVER_LO,
         "margin_hi_after_pct": 100 * (f_max - trim.F_COVER_HI) / trim.F_COVER_HI,
         "cv_reversals": cv_reversals,
-        "bandsel_failures": logic.failures,
-        "bandsel_targets": logic.targets,
+        "bandsel_failures": bandsel_failures,
+        "bandsel_targets": bandsel_targets,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

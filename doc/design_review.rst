@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture plan was reviewed before design work by reviewers who had no part in it
-and who had only the requirements and the plan; they worked concrete cases through it by
-hand arithmetic, and each fault below came with a failing case. A second round of cases,
-also found by reading the plan and the specification, follows as R2-1 to R2-3, and a third,
-on the corners, the layout and the logic's interfaces, as DR-11 to DR-16. The
+The block budgets were reviewed before circuit work by reviewers who had no part in them
+and who had only the requirements and the budgets; they worked concrete cases through them
+by hand arithmetic, and each fault below came with a failing case. A second round of cases,
+also found by reading, follows as R2-1 to R2-3, and a third, on the corners, the layout and
+the logic's interfaces, as DR-11 to DR-16. The
 table gives the failing case, its severity, the fix (or why there is none), and the test
 or run of this project that covers it; "pending" names the open item in signoff/pending.
 
@@ -19,7 +19,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - Fix
      - Test or run
    * - DR-1
-     - Low band code 0 against high band code 15: planned 55 MHz overlap falls to +13 to
+     - Low band code 0 against high band code 15: budgeted 55 MHz overlap falls to +13 to
        -21 MHz, because L2 in series with its two DC blocks is dispersive and the off L2
        branch adds 0.10-0.20 pF to the low band only.
      - serious

@@ -6,10 +6,11 @@ within 4 to 1 across the whole range, which it gets by resonator switching: an n
 virtual ground of L2, behind two DC-blocking MIM capacitors, places L2 across L1 for the high
 band, so the low band runs on L1 alone and the high band on L1 in parallel with L2. Both bands
 share a 4-bit binary MIM array, a 3-bit production trim and a PMOS varactor pair; a
-complementary cross-coupled core, a PMOS tail mirror and a common-drain buffer complete it.
-The core, varactor, capacitor array and band switch are drawn in Magic and simulated from
-their extracted netlists; the tail, buffer and inductors are schematic. The Python model and
-the band-select logic are on the open list (signoff/pending).
+complementary cross-coupled core, a PMOS tail mirror and a common-drain buffer complete the
+analog part. A band-select search in SystemVerilog sets band and code for the synthesizer,
+and a Python model built from block simulations at each corner carries the trim and the
+phase-noise estimate. The core, varactor, capacitor array and band switch are drawn in Magic
+and simulated from their extracted netlists; the tail, buffer and inductors are schematic.
 
 ## Block diagram
 
@@ -22,21 +23,25 @@ the band-select logic are on the open list (signoff/pending).
    L1 4.0 nH (Q 12) ═════════════ tp ══════╪═════════════════════ tn        ├─ from a replica; nfet sinks
    L2a 4.25 nH ─ la ─ Cb ─ bandsw ─ Cb ─ lb ─ L2b 4.25 nH                   │  outp, outn → 100 fF each
    (the switch at L2's virtual ground)     │  core: NMOS pair, DC-coupled   │
-   capbank: 4-bit binary + 3-bit trim + cfix, MIM - nfet - MIM units          │
+   capbank: 4-bit binary + 3-bit trim + cfix, MIM - nfet - MIM units
    varactor: PMOS pair, n-well at vdd, S/D at vtune, gates MIM-coupled
+
+   bandsel (RTL): clk_ref, rst_n, en, start, target[11:0], div_clk ──► band, code[3:0], busy, done, error
+   (div_clk is the synthesizer's VCO / 16, counted over 256 clk_ref cycles)
 ```
 
 ## Results
 
 The figures below come from one run: `.ci/run` (`make test`) in a fresh clone of commit
-6cb93a3 with an empty HOME, on 2026-12-25, which ended with every configuration SIGNOFF PASS
-or SIGNOFF OPEN and the planted faults caught. In every whole-macro figure the core, varactor,
-capacitor array and band switch are their extracted layouts (capacitance only, fingers
-merged), while the tail, buffer and inductors are schematic, so signoff calls these netlists
-"schematic of tail, buffer"; the Source column says "extracted blocks" for them. "Worst" is
-the worst of the five corners (tt; ss_cold and ss_hot at 1.62 V, -40 and 85 C; ff_cold and
-ff_hot at 1.98 V), after one trim at 27 C and 1.8 V. Nothing here comes from the Python
-model, which is not built yet.
+72624cb with an empty HOME, on 2026-12-25, which ended with every configuration SIGNOFF PASS
+or SIGNOFF OPEN and every planted fault caught. In every whole-macro transistor figure the
+core, varactor, capacitor array and band switch are their extracted layouts (capacitance
+only, fingers merged) and the tail, buffer and inductors are schematic, so signoff calls these
+netlists "schematic of tail, buffer"; the Source column says "extracted blocks". "Model" is
+the Python model that each bench builds at its corner from that corner's block simulations
+(of the same extracted blocks). "Worst" is the worst of the five corners (tt; ss_cold and
+ss_hot at 1.62 V, -40 and 85 C; ff_cold and ff_hot at 1.98 V), after one trim at 27 C and
+1.8 V.
 
 | Row (specification) | Limit | tt | Worst (corner) | Status | Source |
 |---|---|---|---|---|---|
@@ -47,25 +52,37 @@ model, which is not built yet.
 | Differential tank swing, least | >= 0.6 V | 0.909 V | 0.703 V (ff_hot) | met | extracted blocks |
 | Differential tank swing, largest | <= 1.6 V | 1.218 V | 1.316 V (ss_cold) | met | extracted blocks |
 | Buffer output into 100 fF, peak a side | >= 0.2 V | 0.346 V | 0.264 V (ff_hot) | met | extracted blocks |
+| Model agreement, 24 sampled points | <= 1% | 0.42% | 0.67% (ff_cold) | met | model and extracted blocks |
 | Start-up to 90% after enable, code 15, both bands | <= 200 ns | 55.5 ns | 96.3 ns (ss_cold) | met | extracted blocks |
 | Supply current, largest over the sampled codes | <= 9 mA (tt) | 6.40 mA | | met | extracted blocks |
 | Monotonic: 32 settings at vtune 0.9 V, reversals | 0 (tt) | 0 | | met | extracted blocks |
 | MSB overlap under mismatch, 8 fixed-seed samples | >= 20 MHz (tt) | 80.0 MHz (least sample) | | met | extracted blocks |
-| Model agreement with transistors | <= 1% | not measured | | open: no model yet | not run |
-| Model coverage, overlap and phase noise rows | see limits | not measured | | open: no model bench yet | not run |
-| Band-select logic bench, reset test and flow slack | see limits | not measured | | open: no logic yet | not run |
+| Model coverage, lowest frequency after trim, every code | <= 1100 MHz | 1049.7 MHz | 1080.5 MHz (ff_cold) | met | model |
+| Model coverage, highest frequency after trim, every code | >= 1900 MHz | 1995.0 MHz | 1957.6 MHz (ff_cold) | met | model |
+| Model overlap, every adjacent code and the two bands | >= 20 MHz | 60.7 MHz | 52.1 MHz (ff_cold) | met | model |
+| Phase noise at 1 MHz, top of the low band (estimate) | <= -108 dBc/Hz (stretch -114) | -125.8 dBc/Hz | -123.4 dBc/Hz (ff_hot) | met, stretch met | model |
+| Phase noise at 1 MHz, top of the high band (estimate) | <= -108 dBc/Hz (stretch -114) | -123.2 dBc/Hz | -121.5 dBc/Hz (ff_hot) | met, stretch met | model |
+| Band-select bench: searches that missed | 0 | 0 of 282 | | met | RTL in Icarus, model table at tt |
+| Band-select bench: targets across 1.1 to 1.9 GHz | >= 64 | 139 | | met | RTL in Icarus |
+| Reset test: unknown outputs | 0 | 0 | | met | RTL in Icarus |
+| Stock flow: routing and antenna violations | 0 | 0 | | met | OpenROAD, sky130hd |
+| Stock flow: setup / hold slack, slow corner, 5% derate | >= 0 ns | 1.236 / 0.330 ns | | met | OpenROAD, sky130hd |
+| Stock flow: setup / hold slack, fast corner, 5% derate | >= 0 ns | 6.401 / 0.158 ns | | met | OpenROAD, sky130hd |
 | Before trim, at the nominal trim code 4 (quoted) | none | 1037.9 to 1947.7 MHz | 995.4 (ss_hot) to 2028.8 MHz (ff_hot) | printed | extracted blocks |
 
-Coverage after trim keeps at least 2.1% at the low edge and 3.1% at the high edge at every
-corner. The trim procedure picks code 1 at both slow corners, 3 at tt and 5 at both fast
-corners, so a code stays in reserve at both ends. The project's own rows, in
-signoff/isstune.toml, are listed next.
+The trim procedure, with the model's sensitivities, picks code 1 at both slow corners, 3 at
+tt and 5 at both fast corners, on transistors and on the model alike, so a code stays in
+reserve at both ends; coverage after trim keeps at least 1.8% at the low edge and 3.0% at the
+high edge at every corner on the model. The project's own rows, in signoff/isstune.toml, are
+listed next.
 
 | Row (project) | Limit | tt | Worst (corner) | Status | Source |
 |---|---|---|---|---|---|
 | Device stress, tune points: largest \|Vgs\|, \|Vgd\|, \|Vds\| | <= 1.98 V | 1.867 V | 1.981 V (ff_hot) | missed at ff_cold and ff_hot by under 1 mV: open, three attempts | extracted blocks |
 | Device stress through enable and start-up | <= 1.98 V | 1.817 V | 1.996 V (ff_cold) | missed at ff_cold and ff_hot: open, three attempts | extracted blocks |
 | vtune monotonic, 7 points at each band end | 0 (tt) | 0 | | met | extracted blocks |
+| Varactor large-signal C-V, reversals over 13 vtune points | 0 | 0 | 0 | met | block simulation |
+| Band-select bench against each corner's model table | 0 | 0 of 282 | 0 at every corner | met | RTL in Icarus, model |
 | Frequency settling after a band or MSB step (stretch) | <= 1000 ns | 432 ns | | printed: 386 ns at ss_cold | extracted blocks |
 
 Each drawn block also has its own configuration (kind analog), signed off on its extracted
@@ -78,16 +95,23 @@ layout at tt, ss_hot and ff_cold with DRC (KLayout and Magic) and LVS (netgen), 
 | capbank | 117,000 um2 | LSB step | 0.1216 to 0.1644 pF | 0.1248 to 0.1631 pF | PASS |
 | bandsw | 260 x 162 um | Ron with both DC blocks at 1.7 GHz | <= 1.7 Ohm | 1.835 Ohm (ss_hot) | OPEN |
 
+The band-select logic synthesises to 1277 cells (11,629 um2) and is placed and routed by the
+stock flow on a 205 x 205 um die at 36% utilisation. Four planted faults are each caught in
+that run: the core's PMOS gate-bias resistors 100 times too long (start-up row), the
+varactor's n-well tied to vtune (the model bench's C-V row), the capacitor array's MSB drawn
+one unit short (LVS of the array) and the successive approximation's comparison reversed
+(band-select bench).
+
 signoff/crossings.toml keeps the cases that failed at the corner crossings as rows; the
 crossings' results are in doc/crossings.md. The datasheet (doc/datasheet.md) has the ports,
-blocks, trim procedure and band-select rules; doc/layout_core.png and doc/layout_capbank.png
-show the drawn core and array. Every open item, with its reason, is in signoff/pending, which
-`make test` prints.
+blocks, model, trim procedure, band-select logic and the curves. Every open item, with its
+reason, is in signoff/pending, which `make test` prints.
 
 ## What it needs, and what counts as signed off
 
 The project's sign-off is `signoff`, a tool that the project needs (on PATH), with ngspice 45,
-xschem, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. `signoff run
+xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. `signoff run
 signoff/isstune.toml` runs every bench at the specification's corners and judges each figure
 against the locked limits; its last line is the verdict, and only **SIGNOFF PASS** is signed
 off. While items stand in signoff/pending, the run ends SIGNOFF OPEN.
@@ -97,28 +121,28 @@ From a fresh clone:
 ```
 make run        # the main job: bench tune at the typical corner, with its progress in points
 make test       # the tests: pytest, then signoff run on each configuration in signoff/, then the open list
-make crossings  # every bench of signoff/crossings.toml at every crossing (outside CI, about 40 minutes)
+make model      # the model bench at the typical corner
+make logic      # the band-select bench, reset test and own cases at the typical corner
+make flow       # the band-select logic through the stock OpenROAD flow
+make crossings  # every bench of signoff/crossings.toml at every crossing (outside CI)
 make plots      # datasheet plots from the last signoff run and the drawn core and array
 ```
 
-`make run` prints every figure of the tune bench and then ends with make's Error 1: the bench
-has no model_agreement figure until the Python model exists, so `signoff sim` exits non-zero.
+`make run` prints every figure of the tune bench at tt and ends with status 0 when every row
+at tt is met.
 
-`.ci/run` installs what the tests use and runs `make test`. On 8 cores it took 19 minutes
-of wall time (1110 s; 1228 s in an earlier run of the same benches). The CPU count is about 90 minutes, from the file times of that run:
-the tune bench runs 26 points of about 10 s each at 5 corners and 4 crossings (about
-39 minutes); the start-up bench runs three 300 ns transients of about 1 minute each at
-5 corners, and again for the planted fault (about 32 minutes); the sweep (46 points) and MSB
-benches (8 samples of 8 points) take about 17 minutes; layout, extraction and the four
-blocks' DRC, LVS and benches take about 3 minutes. On 2 cores expect about 50 minutes.
+`.ci/run` installs what the tests use and runs `make test`. The CPU count of one run of commit
+72624cb on 8 cores was 159 CPU-minutes (`time` of the whole run), 36 minutes of wall time; the
+configurations then ran one after another.
 
 ## Repository
 
 - `xschem/` leaf cells (core, tail, varactor, capbank with its generator gen_capbank.py, bandsw, buffer)
 - `layout/` Magic Tcl scripts of the drawn blocks (core, varactor, capbank, bandsw)
 - `spice/` the assembly (isstune.spice) and the inductor models
-- `benches/` bench decks and scripts (tune, startup, sweep, msb, bandswitch) and block decks in blocks/
-- `isstune/` Python: measurements (measure.py), the production trim (trim.py), finger merging of extracted netlists (netlist.py)
+- `benches/` bench decks and scripts (tune, startup, sweep, msb, bandswitch, model, logic, flow) and block decks in blocks/
+- `isstune/` Python: block simulations (blocks.py) and the model (model.py), measurements (measure.py), the production trim (trim.py), the band-select bench runner (logicsim.py), flow report reading (flowreport.py), finger merging of extracted netlists (netlist.py)
+- `rtl/` the band-select search, `tb/` its self-checking bench and reset test, `flow/` its stock-flow configuration and constraints
 - `signoff/` the configurations (macro, crossings, four blocks), the locked limits copy and the open list
 - `tests/` pytest, test inputs in cases/, planted faults in faults/
 - `doc/` datasheet, crossings, design review table, design failures, plots and their scripts

@@ -56,7 +56,7 @@ device. The table gives the blocks and their main sizes.
 | capbank | 15 LSB units and 7 trim units (MIM, nfet, MIM, switch at the virtual ground), fixed cfix 0.20 pF; switch nodes at vdd/20 on and vdd/2 off; common-centroid array in a ring of dummy units | LSB 0.143 pF, trim step 0.12 pF; 117,000 um2 drawn |
 | bandsw | the resonator switch between the L2 halves through two 25 pF DC blocks; 20 um pull-downs to vdd/20 when on; off-state nodes at vdd/2 | 600/0.15 um, about 0.42 pF across it when off; 260 x 162 um drawn |
 | buffer | two NMOS source followers, gates MIM-coupled and biased from a replica, nfet sinks of 0.8 mA mirrored from nbias | 48/0.15 um followers |
-| bandsel | band-select search, synchronous to clk_ref, counter in the div_clk domain | 1030 cells of sky130_fd_sc_hd before the flow |
+| bandsel | band-select search, synchronous to clk_ref, counter in the div_clk domain | 1277 cells of sky130_fd_sc_hd, 205 x 205 um routed |
 
 The assembly (spice/isstune.spice) joins the leaf cells with L1 (4.0 nH differential) and
 L2 (8.5 nH differential, two 4.25 nH halves), and adds 30 fF of estimated tank wiring a side.
@@ -68,7 +68,16 @@ oscillator's own start-up is the only start-up row.
 The two bands and their overlap at the typical corner after trim are given below, from the
 tune bench on transistors and from the model at every code.
 
-@BANDPLAN@
+| | Low band (L1) | High band (L1 in parallel with L2) |
+|---|---|---|
+| Lowest frequency: code 15, vtune 1.5 V | 1048.5 MHz | 1359.4 MHz |
+| Highest frequency: code 0, vtune 0.3 V | 1463.5 MHz | 1994.4 MHz |
+| Average Kvco over 0.3 to 1.5 V, sampled codes | -63.4 to -124.8 MHz/V | -85.3 to -199.3 MHz/V |
+| Least overlap of adjacent codes, every code (model) | 60.7 MHz | 82.7 MHz |
+
+Low band code 0 and high band code 15 overlap by 102.3 MHz on transistors and 105.7 MHz on the
+model. All figures are at trim code 3, from the tune bench (extracted blocks) and the model
+bench at tt in the run of section 8.
 
 ## 5. Model
 
@@ -102,7 +111,17 @@ to 1.1 and 1.9 GHz; ties go to the code nearer nominal. It rejects a missing, no
 non-positive reading and edges in the wrong order. The first-order step (df/f = -dC/2C) stands
 in only when no model is given. The codes chosen at the corners follow.
 
-@TRIM@
+| Corner | Trim code, tune bench | Trim code, model bench | Edges before trim (transistors) | Margins after trim, low / high edge (model) |
+|---|---|---|---|---|
+| tt | 3 | 3 | 1037.9 / 1947.7 MHz | 4.57 / 5.00% |
+| ss_cold | 1 | 1 | 1000.0 / 1884.7 MHz | 5.97 / 7.40% |
+| ss_hot | 1 | 1 | 995.4 / 1890.8 MHz | 6.50 / 7.94% |
+| ff_cold | 5 | 5 | 1086.5 / 2000.0 MHz | 1.77 / 3.03% |
+| ff_hot | 5 | 5 | 1083.3 / 2028.8 MHz | 2.45 / 4.29% |
+
+The tune bench takes its readings on transistors at 27 C and 1.8 V and the model's edges from
+its own corner; the model bench takes both from its model at 27 C and 1.8 V. Every corner
+leaves a code in reserve at both ends.
 
 ## 7. Band-select logic
 
@@ -150,22 +169,62 @@ clk_ref cycles at the fastest reference, so a slower reference only lengthens th
 
 ## 8. Results
 
-The results below come from one run, `.ci/run` in a fresh clone of commit @COMMIT@ with an
-empty HOME (@RUNDATE@), the run that the README names. Min, typical and max are over the five
+The results below come from one run, `.ci/run` in a fresh clone of commit 72624cb with an
+empty HOME (2026-12-25), the run that the README names. Min, typical and max are over the five
 corners, typical at tt; the whole-macro transistor figures use the extracted core, varactor,
 capacitor array and band switch with the schematic tail, buffer and inductors ("extracted
 blocks"). The specification's rows on transistors come first.
 
-@RESULTS_TRANSISTORS@
+| Parameter | Min (corner) | Typical | Max (corner) | Limit | Source |
+|---|---|---|---|---|---|
+| Lowest frequency after trim | 1028.4 MHz (ss_hot) | 1048.5 MHz | 1076.4 MHz (ff_cold) | <= 1100 MHz | extracted blocks |
+| Highest frequency after trim | 1958.8 MHz (ff_cold) | 1994.4 MHz | 2050.0 MHz (ss_hot) | >= 1900 MHz | extracted blocks |
+| Least overlap, sampled adjacent codes and the bands | 55.1 MHz (ff_cold) | 63.0 MHz | 68.4 MHz (ff_hot) | >= 20 MHz | extracted blocks |
+| Kvco spread over 0.3 to 1.5 V | 2.68 (ff_cold) | 3.14 | 3.67 (ss_hot) | <= 4.0 (stretch 3.4) | extracted blocks |
+| Least differential swing, peak | 0.703 V (ff_hot) | 0.909 V | 0.995 V (ff_cold) | >= 0.6 V | extracted blocks |
+| Largest differential swing, peak | 1.021 V (ff_hot) | 1.218 V | 1.316 V (ss_cold) | <= 1.6 V | extracted blocks |
+| Least buffer output, peak a side into 100 fF | 0.264 V (ff_hot) | 0.346 V | 0.391 V (ff_cold) | >= 0.2 V | extracted blocks |
+| Start-up to 90%, code 15 | 43.5 ns (ff_cold) | 55.5 ns | 96.3 ns (ss_cold) | <= 200 ns | extracted blocks |
+| Supply current | | 6.40 mA | | <= 9 mA at tt | extracted blocks |
+| Model against transistors, 24 points | 0.23% (ff_hot) | 0.42% | 0.67% (ff_cold) | <= 1% | model and extracted blocks |
+| MSB overlap under mismatch, 8 samples at tt | 80.0 MHz | | 81.0 MHz | >= 20 MHz | extracted blocks |
+| Device stress, tune points (project row) | 1.867 V (tt) | 1.867 V | 1.981 V (ff_hot) | <= 1.98 V | extracted blocks |
+| Device stress, enable and start-up (project row) | 1.660 V (ss_hot) | 1.817 V | 1.996 V (ff_cold) | <= 1.98 V | extracted blocks |
+
+The two device-stress rows miss at the fast corners by 1 and 16 mV and stand in
+signoff/pending after three recorded attempts.
 
 The model's rows, built at each corner from that corner's block simulations, follow.
 
-@RESULTS_MODEL@
+| Parameter | Min (corner) | Typical | Max (corner) | Limit | Source |
+|---|---|---|---|---|---|
+| Lowest frequency after trim, every code | 1028.5 MHz (ss_hot) | 1049.7 MHz | 1080.5 MHz (ff_cold) | <= 1100 MHz | model |
+| Highest frequency after trim, every code | 1957.6 MHz (ff_cold) | 1995.0 MHz | 2050.8 MHz (ss_hot) | >= 1900 MHz | model |
+| Least overlap, every adjacent code and the bands | 52.1 MHz (ff_cold) | 60.7 MHz | 67.1 MHz (ff_hot) | >= 20 MHz | model |
+| Kvco spread, every code | 2.89 (ff_cold) | 3.25 | 3.73 (ss_hot) | quoted | model |
+| Phase noise at 1 MHz, low band top (estimate) | -126.9 dBc/Hz (ff_cold) | -125.8 dBc/Hz | -123.4 dBc/Hz (ff_hot) | <= -108 dBc/Hz (stretch -114) | model |
+| Phase noise at 1 MHz, high band top (estimate) | -124.4 dBc/Hz (ff_cold) | -123.2 dBc/Hz | -121.5 dBc/Hz (ff_hot) | <= -108 dBc/Hz (stretch -114) | model |
+| Varactor C-V reversals, 13 points (project row) | 0 | 0 | 0 | 0 | block simulation |
+| Band-select misses against the corner's table (project row) | 0 | 0 | 0 | 0 | RTL in Icarus, model |
 
 The band-select logic's rows and the stock OpenROAD flow (sky130hd, slow and fast corners,
 5% derate, clk_ref at 52 MHz) follow.
 
-@RESULTS_LOGIC@
+| Parameter | Value | Limit | Source |
+|---|---|---|---|
+| Searches that missed, typical table, 26 and 52 MHz references | 0 of 282 | 0 | RTL in Icarus, model table at tt |
+| Targets across 1.1 to 1.9 GHz | 139 | >= 64 | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus |
+| Routing and antenna violations | 0 | 0 | stock flow |
+| Setup / hold slack, slow corner (ss, 100 C, 1.60 V) | 1.236 / 0.330 ns | >= 0 ns | stock flow |
+| Setup / hold slack, fast corner (ff, -40 C, 1.95 V) | 6.401 / 0.158 ns | >= 0 ns | stock flow |
+| Cells and area after synthesis | 1277 cells, 11,629 um2 | | stock flow |
+| Die | 205 x 205 um, 36% utilisation | | stock flow |
+
+The 282 searches include one with en dropped during a count window, the search after it, one
+with div_clk stopped and the search after that. The logic bench also runs four tables of the
+project's own making (tests/cases); their 43 misses are printed on their own and listed in
+signoff/pending.
 
 Items not met stand in signoff/pending with their best figures and reasons. The crossings of
 the corners are in doc/crossings.md.

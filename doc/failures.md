@@ -10,9 +10,9 @@ final run, whose figures the README reports with its commit.
 
 ## First assembly: band edges at 1135 and 2348 MHz
 - **Failed:** the first whole-macro transients (low band code 15 at vtune 1.5 V, high band code 0
-  at 0.3 V, trim code 2) gave 1135 and 2348 MHz, against the plan's 1063 and 1968 MHz.
-- **Cause:** the leaf cells added up to about 1.9 pF of the planned 2.71 pF C_min (differential):
-  the plan's total includes a fixed part that no block had yet.
+  at 0.3 V, trim code 2) gave 1135 and 2348 MHz, against the budgeted 1063 and 1968 MHz.
+- **Cause:** the leaf cells added up to about 1.9 pF of the budgeted 2.71 pF C_min (differential):
+  the budget's total includes a fixed part that no block had yet.
 - **Fix:** the capbank's fixed capacitor cfix grew from 0.60 to 1.43 pF differential, later
   1.32 pF to balance the two end margins, and 1.22 pF with the longer L2 (see below).
 
@@ -28,7 +28,7 @@ final run, whose figures the README reports with its commit.
 - **Failed:** low band code 0 against high band code 15 overlapped by 19.4 MHz at tt (row: 20 MHz
   at every corner).
 - **Cause:** the band switch was 800 um wide to meet its 1.7 Ohm on-resistance budget at ss_hot;
-  its off-state capacitance (0.30 pF, against 0.10 to 0.20 pF planned) hangs on L2 in the low band
+  its off-state capacitance (0.30 pF, against 0.10 to 0.20 pF budgeted) hangs on L2 in the low band
   only and pulls the low band down (the DR-1 mechanism). The varactor's 0.62 pF change left little
   tuning range per code.
 - **Fix:** band switch 600 um (off C about 0.23 pF, Ron about 2 Ohm at ss_hot), varactor 1.25 times
@@ -63,7 +63,7 @@ final run, whose figures the README reports with its commit.
 - **Failed:** after trim at ff_cold (trim code 5) low band code 0 and high band code 15 overlapped
   by 18.7 MHz (row: 20 MHz); 34.6 to 93.9 MHz at the other corners (first corner run).
 - **Cause:** at the fast, cold corner the varactor's inversion edge moves and the off band switch
-  and capacitor corner shift the two bands unequally; the 6.6 nH L2 of the plan left too little
+  and capacitor corner shift the two bands unequally; the first 6.6 nH L2 left too little
   offset between the bands for that.
 - **Fix:** L2 6.9 nH (two 3.45 nH halves), which lowers the high band about 1.5% against the low
   band, and cfix 1.22 pF to re-centre the trim. Band overlap 32.7 MHz at ff_cold; coverage after
