@@ -11,6 +11,7 @@ from __future__ import annotations
 import dataclasses
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,7 +37,7 @@ T_STEP_MAX = 5e-12      # s
 CYCLES = 20             # whole cycles before T_STOP in the Fourier window
 F_SWEEP = (0.8e9, 7.2e9, 1281)  # Hz, the tank's .ac sweep to the third harmonic: start, stop, points
 
-# Bits of the capacitor array in the order of the capbank's pins.
+# Bits of the capacitor array, least significant first.
 BITS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2")
 BAND_NODE = {0: "lo", 1: "hi"}   # band pin of a copy: a digital source at 0 or vdd
 
@@ -109,25 +110,24 @@ def _drive(k, amplitude, cm, f=F_DRIVE):
 # decks
 
 
-def active_deck(header, netlist, vdd, temp, folder):
-    """Core, tail and buffer, one copy for each band, drive frequency and amplitude. The tank's common mode is
+def active_deck(header, netlist, vdd, temp, folder, band):
+    """Core, tail and buffer in one band, a copy for each drive frequency and amplitude. The tank's common mode is
     the core's own: each copy's drive rides on a node held only by 10 pF, so it settles where
     the core draws no net current."""
     lines = _preamble("Isstune model: core, tail and buffer", header, netlist, vdd, temp)
     lines += _digital("en", 1, vdd) + _digital("lo", 0, vdd) + _digital("hi", 1, vdd)
     copies = []
-    for band in (0, 1):
-        for f in F_ACTIVE[band]:
-            for amplitude in AMPLITUDES:
-                k = len(copies)
-                copies.append((k, amplitude, f))
-                lines += [f"iref{k} 0 iref{k} 50u", f"rref{k} iref{k} 0 1meg",
-                          f"xtail{k} vdd 0 iref{k} en {BAND_NODE[band]} top{k} nbias{k} tail",
-                          f"xcore{k} tp{k} tn{k} top{k} 0 core",
-                          f"xbuf{k} tp{k} tn{k} nbias{k} outp{k} outn{k} vdd 0 buffer",
-                          f"cdivp{k} outp{k} 0 100f", f"cdivn{k} outn{k} 0 100f",
-                          f"ccm{k} cm{k} 0 10p", *_drive(k, amplitude, f"cm{k}", f)]
-    return _transient(lines, copies, folder, "active")
+    for f in F_ACTIVE[band]:
+        for amplitude in AMPLITUDES:
+            k = len(copies)
+            copies.append((k, amplitude, f))
+            lines += [f"iref{k} 0 iref{k} 50u", f"rref{k} iref{k} 0 1meg",
+                      f"xtail{k} vdd 0 iref{k} en {BAND_NODE[band]} top{k} nbias{k} tail",
+                      f"xcore{k} tp{k} tn{k} top{k} 0 core",
+                      f"xbuf{k} tp{k} tn{k} nbias{k} outp{k} outn{k} vdd 0 buffer",
+                      f"cdivp{k} outp{k} 0 100f", f"cdivn{k} outn{k} 0 100f",
+                      f"ccm{k} cm{k} 0 10p", *_drive(k, amplitude, f"cm{k}", f)]
+    return _transient(lines, copies, folder, f"active{band}")
 
 
 def varactor_deck(header, netlist, vdd, temp, folder, vtunes=VTUNES):
@@ -255,6 +255,21 @@ def _noise_densities(log):
     return densities
 
 
+def _run_parallel(decks, folder):
+    """The decks in three ngspice processes at once, one thread each: each band's active deck
+    alone, the rest in turn. Returns {tag: log text}; the first failure is raised."""
+    groups = [["active0"], ["active1"], [tag for tag in decks if not tag.startswith("active")]]
+
+    def run(tags):
+        return {tag: spice.run_deck(decks[tag][1], folder, tag) for tag in tags}
+
+    logs = {}
+    with ThreadPoolExecutor(len(groups)) as pool:
+        for found in [pool.submit(run, tags) for tags in groups]:
+            logs |= found.result()
+    return logs
+
+
 def simulate(header, netlist, folder, vdd, temp=None, vtunes=VTUNES) -> Blocks:
     """Run every block deck at one corner in folder; return the reduced results. temp None
     keeps the header's temperature; a trim reading gives its own."""
@@ -263,31 +278,31 @@ def simulate(header, netlist, folder, vdd, temp=None, vtunes=VTUNES) -> Blocks:
     args = (header, netlist, vdd, temp, folder)
     n_amp = len(AMPLITUDES)
 
-    tag, text, copies = active_deck(*args)
-    spice.run_deck(text, folder, tag)
-    y, h3 = (x.reshape(2, 2, n_amp) for x in _fourier(folder / f"{tag}.txt", copies))
-    active, active_h3 = {0: y[0], 1: y[1]}, {0: h3[0], 1: h3[1]}
+    decks = {"active0": active_deck(*args, band=0), "active1": active_deck(*args, band=1),
+             "varactor": varactor_deck(*args, vtunes=vtunes), "array_ac": array_ac_deck(*args),
+             "tank": tank_deck(*args), "noise": noise_deck(*args)}
+    logs = _run_parallel(decks, folder)
 
-    tag, text, copies = varactor_deck(*args, vtunes=vtunes)
-    spice.run_deck(text, folder, tag)
-    varactor, varactor_h3 = (x.reshape(len(vtunes), n_amp) for x in _fourier(folder / f"{tag}.txt", copies))
+    active, active_h3 = {}, {}
+    for band in (0, 1):
+        _, _, copies = decks[f"active{band}"]
+        active[band], active_h3[band] = (x.reshape(2, n_amp) for x in _fourier(folder / f"active{band}.txt", copies))
 
-    tag, text, states = array_ac_deck(*args)
-    spice.run_deck(text, folder, tag)
-    ac = _complex_columns(folder / f"{tag}.txt", len(states))
+    _, _, copies = decks["varactor"]
+    varactor, varactor_h3 = (x.reshape(len(vtunes), n_amp) for x in _fourier(folder / "varactor.txt", copies))
+
+    _, _, states = decks["array_ac"]
+    ac = _complex_columns(folder / "array_ac.txt", len(states))
     y = [-(ac[f"p{k}"] - ac[f"n{k}"]) / 2 for k in range(len(states))]
     array_base = y[0]
     array_bits = {bit: y[k + 1] - y[0] for k, bit in enumerate(BITS)}
     if min(step.imag.min() for step in array_bits.values()) <= 0:
         raise BlockError(f"capacitor array: a bit adds no capacitance: {array_bits}")
 
-    tag, text, _ = tank_deck(*args)
-    spice.run_deck(text, folder, tag)
-    ac = _complex_columns(folder / f"{tag}.txt", 2)
+    ac = _complex_columns(folder / "tank.txt", 2)
     tank = {band: -(ac[f"p{band}"] - ac[f"n{band}"]) / 2 for band in (0, 1)}
 
-    tag, text, _ = noise_deck(*args)
-    densities = _noise_densities(spice.run_deck(text, folder, tag))
+    densities = _noise_densities(logs["noise"])
 
     return Blocks(vdd=vdd, temp=temp, amplitudes=np.array(AMPLITUDES), active=active, active_h3=active_h3,
                   vtunes=np.array(vtunes), varactor=varactor, varactor_h3=varactor_h3, array_base=array_base, array_bits=array_bits,
