@@ -33,7 +33,7 @@ and simulated from their extracted netlists; the tail, buffer and inductors are 
 ## Results
 
 The figures below come from one run: `.ci/run` (`make test`) in a fresh clone of commit
-72624cb with an empty HOME, on 2026-12-25, which ended with every configuration SIGNOFF PASS
+dfae48a with an empty HOME, on 2026-12-25, which ended with every configuration SIGNOFF PASS
 or SIGNOFF OPEN and every planted fault caught. In every whole-macro transistor figure the
 core, varactor, capacitor array and band switch are their extracted layouts (capacitance
 only, fingers merged) and the tail, buffer and inductors are schematic, so signoff calls these
@@ -52,18 +52,18 @@ ss_hot at 1.62 V, -40 and 85 C; ff_cold and ff_hot at 1.98 V), after one trim at
 | Differential tank swing, least | >= 0.6 V | 0.909 V | 0.703 V (ff_hot) | met | extracted blocks |
 | Differential tank swing, largest | <= 1.6 V | 1.218 V | 1.316 V (ss_cold) | met | extracted blocks |
 | Buffer output into 100 fF, peak a side | >= 0.2 V | 0.346 V | 0.264 V (ff_hot) | met | extracted blocks |
-| Model agreement, 24 sampled points | <= 1% | 0.42% | 0.67% (ff_cold) | met | model and extracted blocks |
+| Model agreement, 24 sampled points | <= 1% | 0.43% | 0.62% (ff_cold) | met | model and extracted blocks |
 | Start-up to 90% after enable, code 15, both bands | <= 200 ns | 55.5 ns | 96.3 ns (ss_cold) | met | extracted blocks |
 | Supply current, largest over the sampled codes | <= 9 mA (tt) | 6.40 mA | | met | extracted blocks |
 | Monotonic: 32 settings at vtune 0.9 V, reversals | 0 (tt) | 0 | | met | extracted blocks |
 | MSB overlap under mismatch, 8 fixed-seed samples | >= 20 MHz (tt) | 80.0 MHz (least sample) | | met | extracted blocks |
-| Model coverage, lowest frequency after trim, every code | <= 1100 MHz | 1049.7 MHz | 1080.5 MHz (ff_cold) | met | model |
-| Model coverage, highest frequency after trim, every code | >= 1900 MHz | 1995.0 MHz | 1957.6 MHz (ff_cold) | met | model |
-| Model overlap, every adjacent code and the two bands | >= 20 MHz | 60.7 MHz | 52.1 MHz (ff_cold) | met | model |
-| Phase noise at 1 MHz, top of the low band (estimate) | <= -108 dBc/Hz (stretch -114) | -125.8 dBc/Hz | -123.4 dBc/Hz (ff_hot) | met, stretch met | model |
+| Model coverage, lowest frequency after trim, every code | <= 1100 MHz | 1049.6 MHz | 1080.6 MHz (ff_cold) | met | model |
+| Model coverage, highest frequency after trim, every code | >= 1900 MHz | 1995.1 MHz | 1958.9 MHz (ff_cold) | met | model |
+| Model overlap, every adjacent code and the two bands | >= 20 MHz | 60.7 MHz | 52.7 MHz (ff_cold) | met | model |
+| Phase noise at 1 MHz, top of the low band (estimate) | <= -108 dBc/Hz (stretch -114) | -125.8 dBc/Hz | -123.5 dBc/Hz (ff_hot) | met, stretch met | model |
 | Phase noise at 1 MHz, top of the high band (estimate) | <= -108 dBc/Hz (stretch -114) | -123.2 dBc/Hz | -121.5 dBc/Hz (ff_hot) | met, stretch met | model |
-| Band-select bench: searches that missed | 0 | 0 of 282 | | met | RTL in Icarus, model table at tt |
-| Band-select bench: targets across 1.1 to 1.9 GHz | >= 64 | 139 | | met | RTL in Icarus |
+| Band-select bench: searches that missed | 0 | 0 of 284 | | met | RTL in Icarus, model table at tt |
+| Band-select bench: targets across 1.1 to 1.9 GHz | >= 64 | 140 | | met | RTL in Icarus |
 | Reset test: unknown outputs | 0 | 0 | | met | RTL in Icarus |
 | Stock flow: routing and antenna violations | 0 | 0 | | met | OpenROAD, sky130hd |
 | Stock flow: setup / hold slack, slow corner, 5% derate | >= 0 ns | 1.236 / 0.330 ns | | met | OpenROAD, sky130hd |
@@ -72,8 +72,8 @@ ss_hot at 1.62 V, -40 and 85 C; ff_cold and ff_hot at 1.98 V), after one trim at
 
 The trim procedure, with the model's sensitivities, picks code 1 at both slow corners, 3 at
 tt and 5 at both fast corners, on transistors and on the model alike, so a code stays in
-reserve at both ends; coverage after trim keeps at least 1.8% at the low edge and 3.0% at the
-high edge at every corner on the model. The project's own rows, in signoff/isstune.toml, are
+reserve at both ends; coverage after trim keeps at least 1.76% at the low edge and 3.10% at the
+high edge at every corner on the model (both at ff_cold). The project's own rows, in signoff/isstune.toml, are
 listed next.
 
 | Row (project) | Limit | tt | Worst (corner) | Status | Source |
@@ -82,7 +82,7 @@ listed next.
 | Device stress through enable and start-up | <= 1.98 V | 1.817 V | 1.996 V (ff_cold) | missed at ff_cold and ff_hot: open, three attempts | extracted blocks |
 | vtune monotonic, 7 points at each band end | 0 (tt) | 0 | | met | extracted blocks |
 | Varactor large-signal C-V, reversals over 13 vtune points | 0 | 0 | 0 | met | block simulation |
-| Band-select bench against each corner's model table | 0 | 0 of 282 | 0 at every corner | met | RTL in Icarus, model |
+| Band-select bench against each corner's model table | 0 | 0 of 284 | 0 at every corner | met | RTL in Icarus, model |
 | Frequency settling after a band or MSB step (stretch) | <= 1000 ns | 432 ns | | printed: 386 ns at ss_cold | extracted blocks |
 
 Each drawn block also has its own configuration (kind analog), signed off on its extracted
@@ -131,9 +131,14 @@ make plots      # datasheet plots from the last signoff run and the drawn core a
 `make run` prints every figure of the tune bench at tt and ends with status 0 when every row
 at tt is met.
 
-`.ci/run` installs what the tests use and runs `make test`. The CPU count of one run of commit
-72624cb on 8 cores was 159 CPU-minutes (`time` of the whole run), 36 minutes of wall time; the
-configurations then ran one after another.
+`.ci/run` installs what the tests use and runs `make test`. The run of commit dfae48a on
+8 cores took 26 minutes of wall time and 144 CPU-minutes (`time` of the whole run). The macro's
+configuration takes most of it: its benches (18 minutes on 8 cores with the other
+configurations running beside it) and then its three planted faults one after another
+(7 minutes). The tune bench's 26 transistor points of about 10 s each at 5 corners and
+4 crossings, the model bench's block decks (two sets at each corner but tt), the start-up and
+sweep benches, the flow (about 7 minutes on one core) and the faults' reruns make up the CPU
+count. On 2 cores expect about 80 minutes.
 
 ## Repository
 

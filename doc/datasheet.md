@@ -73,9 +73,9 @@ tune bench on transistors and from the model at every code.
 | Lowest frequency: code 15, vtune 1.5 V | 1048.5 MHz | 1359.4 MHz |
 | Highest frequency: code 0, vtune 0.3 V | 1463.5 MHz | 1994.4 MHz |
 | Average Kvco over 0.3 to 1.5 V, sampled codes | -63.4 to -124.8 MHz/V | -85.3 to -199.3 MHz/V |
-| Least overlap of adjacent codes, every code (model) | 60.7 MHz | 82.7 MHz |
+| Least overlap of adjacent codes, every code (model) | 60.7 MHz | 82.9 MHz |
 
-Low band code 0 and high band code 15 overlap by 102.3 MHz on transistors and 105.7 MHz on the
+Low band code 0 and high band code 15 overlap by 102.3 MHz on transistors and 106.2 MHz on the
 model. All figures are at trim code 3, from the tune bench (extracted blocks) and the model
 bench at tt in the run of section 8.
 
@@ -113,11 +113,11 @@ in only when no model is given. The codes chosen at the corners follow.
 
 | Corner | Trim code, tune bench | Trim code, model bench | Edges before trim (transistors) | Margins after trim, low / high edge (model) |
 |---|---|---|---|---|
-| tt | 3 | 3 | 1037.9 / 1947.7 MHz | 4.57 / 5.00% |
-| ss_cold | 1 | 1 | 1000.0 / 1884.7 MHz | 5.97 / 7.40% |
-| ss_hot | 1 | 1 | 995.4 / 1890.8 MHz | 6.50 / 7.94% |
-| ff_cold | 5 | 5 | 1086.5 / 2000.0 MHz | 1.77 / 3.03% |
-| ff_hot | 5 | 5 | 1083.3 / 2028.8 MHz | 2.45 / 4.29% |
+| tt | 3 | 3 | 1037.9 / 1947.7 MHz | 4.59 / 5.01% |
+| ss_cold | 1 | 1 | 1000.0 / 1884.7 MHz | 6.00 / 7.38% |
+| ss_hot | 1 | 1 | 995.4 / 1890.8 MHz | 6.51 / 7.89% |
+| ff_cold | 5 | 5 | 1086.5 / 2000.0 MHz | 1.76 / 3.10% |
+| ff_hot | 5 | 5 | 1083.3 / 2028.8 MHz | 2.45 / 4.30% |
 
 The tune bench takes its readings on transistors at 27 C and 1.8 V and the model's edges from
 its own corner; the model bench takes both from its model at 27 C and 1.8 V. Every corner
@@ -162,14 +162,14 @@ synchroniser and is read after a synchronised closed flag. The parameters are gi
 | BAND_WAIT | 64 cycles | 1.23 us | after a band change: 2.8 times the 432 ns settling of the bandswitch bench |
 | CODE_WAIT | 16 cycles | 0.31 us | after a code change: 2.7 times the 112 ns MSB settling at ss_cold |
 | CLOSE_TIMEOUT | 32 cycles | 0.62 us | a window with no closed flag ends the search with done and error |
-| REACH_WEIGHT | 57 / 256 | | 256 r_up / (r_up + r_down) of the typical model: low band code 0 reaches 24 MHz up, high band code 15 84 MHz down |
+| REACH_WEIGHT | 57 / 256 | | 256 r_up / (r_up + r_down) of the typical model: low band code 0 reaches 24 MHz up, high band code 15 84 MHz down (58 / 256 from the table of section 8's run) |
 
 A search takes at most 7 count windows, about 35 us at 52 MHz. The waits are counted in
 clk_ref cycles at the fastest reference, so a slower reference only lengthens them.
 
 ## 8. Results
 
-The results below come from one run, `.ci/run` in a fresh clone of commit 72624cb with an
+The results below come from one run, `.ci/run` in a fresh clone of commit dfae48a with an
 empty HOME (2026-12-25), the run that the README names. Min, typical and max are over the five
 corners, typical at tt; the whole-macro transistor figures use the extracted core, varactor,
 capacitor array and band switch with the schematic tail, buffer and inductors ("extracted
@@ -186,7 +186,7 @@ blocks"). The specification's rows on transistors come first.
 | Least buffer output, peak a side into 100 fF | 0.264 V (ff_hot) | 0.346 V | 0.391 V (ff_cold) | >= 0.2 V | extracted blocks |
 | Start-up to 90%, code 15 | 43.5 ns (ff_cold) | 55.5 ns | 96.3 ns (ss_cold) | <= 200 ns | extracted blocks |
 | Supply current | | 6.40 mA | | <= 9 mA at tt | extracted blocks |
-| Model against transistors, 24 points | 0.23% (ff_hot) | 0.42% | 0.67% (ff_cold) | <= 1% | model and extracted blocks |
+| Model against transistors, 24 points | 0.22% (ff_hot) | 0.43% | 0.62% (ff_cold) | <= 1% | model and extracted blocks |
 | MSB overlap under mismatch, 8 samples at tt | 80.0 MHz | | 81.0 MHz | >= 20 MHz | extracted blocks |
 | Device stress, tune points (project row) | 1.867 V (tt) | 1.867 V | 1.981 V (ff_hot) | <= 1.98 V | extracted blocks |
 | Device stress, enable and start-up (project row) | 1.660 V (ss_hot) | 1.817 V | 1.996 V (ff_cold) | <= 1.98 V | extracted blocks |
@@ -198,11 +198,11 @@ The model's rows, built at each corner from that corner's block simulations, fol
 
 | Parameter | Min (corner) | Typical | Max (corner) | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency after trim, every code | 1028.5 MHz (ss_hot) | 1049.7 MHz | 1080.5 MHz (ff_cold) | <= 1100 MHz | model |
-| Highest frequency after trim, every code | 1957.6 MHz (ff_cold) | 1995.0 MHz | 2050.8 MHz (ss_hot) | >= 1900 MHz | model |
-| Least overlap, every adjacent code and the bands | 52.1 MHz (ff_cold) | 60.7 MHz | 67.1 MHz (ff_hot) | >= 20 MHz | model |
-| Kvco spread, every code | 2.89 (ff_cold) | 3.25 | 3.73 (ss_hot) | quoted | model |
-| Phase noise at 1 MHz, low band top (estimate) | -126.9 dBc/Hz (ff_cold) | -125.8 dBc/Hz | -123.4 dBc/Hz (ff_hot) | <= -108 dBc/Hz (stretch -114) | model |
+| Lowest frequency after trim, every code | 1028.4 MHz (ss_hot) | 1049.6 MHz | 1080.6 MHz (ff_cold) | <= 1100 MHz | model |
+| Highest frequency after trim, every code | 1958.9 MHz (ff_cold) | 1995.1 MHz | 2049.9 MHz (ss_hot) | >= 1900 MHz | model |
+| Least overlap, every adjacent code and the bands | 52.7 MHz (ff_cold) | 60.7 MHz | 67.0 MHz (ff_hot) | >= 20 MHz | model |
+| Kvco spread, every code | 2.87 (ff_cold) | 3.26 | 3.72 (ss_hot) | quoted | model |
+| Phase noise at 1 MHz, low band top (estimate) | -127.0 dBc/Hz (ff_cold) | -125.8 dBc/Hz | -123.5 dBc/Hz (ff_hot) | <= -108 dBc/Hz (stretch -114) | model |
 | Phase noise at 1 MHz, high band top (estimate) | -124.4 dBc/Hz (ff_cold) | -123.2 dBc/Hz | -121.5 dBc/Hz (ff_hot) | <= -108 dBc/Hz (stretch -114) | model |
 | Varactor C-V reversals, 13 points (project row) | 0 | 0 | 0 | 0 | block simulation |
 | Band-select misses against the corner's table (project row) | 0 | 0 | 0 | 0 | RTL in Icarus, model |
@@ -212,8 +212,8 @@ The band-select logic's rows and the stock OpenROAD flow (sky130hd, slow and fas
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
-| Searches that missed, typical table, 26 and 52 MHz references | 0 of 282 | 0 | RTL in Icarus, model table at tt |
-| Targets across 1.1 to 1.9 GHz | 139 | >= 64 | RTL in Icarus |
+| Searches that missed, typical table, 26 and 52 MHz references | 0 of 284 | 0 | RTL in Icarus, model table at tt |
+| Targets across 1.1 to 1.9 GHz | 140 | >= 64 | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus |
 | Routing and antenna violations | 0 | 0 | stock flow |
 | Setup / hold slack, slow corner (ss, 100 C, 1.60 V) | 1.236 / 0.330 ns | >= 0 ns | stock flow |
@@ -221,7 +221,7 @@ The band-select logic's rows and the stock OpenROAD flow (sky130hd, slow and fas
 | Cells and area after synthesis | 1277 cells, 11,629 um2 | | stock flow |
 | Die | 205 x 205 um, 36% utilisation | | stock flow |
 
-The 282 searches include one with en dropped during a count window, the search after it, one
+The 284 searches include one with en dropped during a count window, the search after it, one
 with div_clk stopped and the search after that. The logic bench also runs four tables of the
 project's own making (tests/cases); their 43 misses are printed on their own and listed in
 signoff/pending.
