@@ -137,7 +137,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
        blocks and the crossings (design failures: strap coupling, failures at the
        crossings).
      - tune overlap_mhz at every corner on the extracted blocks (final CI run, README);
-       the crossings in doc/crossings.md.
+       "Isstune at the corner crossings".
    * - DR-12
      - The logic bench cannot make its corner tables: with no corners it has no header for
        the blocks, and ff_cold's narrow band overlap is never searched.
@@ -171,7 +171,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
        re-centred: slow corners trim to 1, tt to 3, fast corners to 5, and coverage after
        trim keeps at least 2.0% at each edge at every corner.
      - tune trim_code at every corner (final CI run, README) and at the crossings
-       (doc/crossings.md).
+       ("Isstune at the corner crossings").
    * - DR-16
      - The search hangs when en falls during a count: div_clk stops, the window flag never
        comes and later starts are ignored.

@@ -23,7 +23,8 @@ ASSEMBLY = ROOT / "spice" / "isstune.spice"
 INDUCTORS = ROOT / "spice" / "inductors.spice"
 
 # ---- drive ----
-AMPLITUDES = (0.6, 0.8, 1.0, 1.2, 1.4, 1.6)   # V, differential peak; settled swings 0.7 to 1.3 V
+AMPLITUDES = (0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)   # V, differential peak; settled swings 0.7 to 1.3 V,
+                                                # and below 0.6 V at the edges of a trim sweep
 VTUNES = tuple(round(0.3 + 0.1 * k, 1) for k in range(13))  # V, 0.3 to 1.5 V
 F_DRIVE = 1.5e9         # Hz; the varactor's C moves under 0.2% from 1.1 to 1.9 GHz
 # The core's large-signal susceptance is not a capacitor's: at 1.3 V its C reads 0.58 pF at

@@ -103,7 +103,7 @@ one unit short (LVS of the array) and the successive approximation's comparison 
 (band-select bench).
 
 signoff/crossings.toml keeps the cases that failed at the corner crossings as rows; the
-crossings' results are in doc/crossings.md. The datasheet (doc/datasheet.md) has the ports,
+crossings' results are in "Isstune at the corner crossings". The Isstune datasheet has the ports,
 blocks, model, trim procedure, band-select logic and the curves. Every open item, with its
 reason, is in signoff/pending, which `make test` prints.
 

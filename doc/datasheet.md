@@ -227,7 +227,7 @@ project's own making (tests/cases); their 43 misses are printed on their own and
 signoff/pending.
 
 Items not met stand in signoff/pending with their best figures and reasons. The crossings of
-the corners are in doc/crossings.md.
+the corners are in "Isstune at the corner crossings".
 
 ## 9. Curves
 

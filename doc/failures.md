@@ -142,16 +142,37 @@ final run, whose figures the README reports with its commit.
 - **Cause:** low MIM raises high band code 15 (the most MIM) more than low band code 0; slow PMOS
   at the high supply have the largest Vsg and the largest swing, and |Vgs| peaks at their sum.
 - **Fix:** the 160 um core pairs (PMOS Vsg 0.15 V lower), L2 8.5 nH and cfix 0.20 pF: 29.1 MHz
-  and 1.9804 V there (doc/crossings.md). The core PMOS drains rise at most 36 mV above top, their
+  and 1.9804 V there ("Isstune at the corner crossings"). The core PMOS drains rise at most 36 mV above top, their
   n-well, at the largest swing (ff_cold, high band code 0, a probe of the tune deck), so the drain
   junction never forward-biases.
 
 ## Band switch on-resistance at ss_hot
 - **Failed:** Ron plus both DC blocks' loss reads 1.835 Ohm at ss_hot on the drawn switch
   (2.06 Ohm on the schematic) against 1.7 Ohm.
-- **Cause:** the switch was cut from 800 to 600 um for band overlap (see above); about 700 um would
-  meet 1.7 Ohm but add about 0.1 pF to the off branch, some 30 MHz of band overlap at ff_cold.
-- **Fix:** none yet; the high band's swing holds at every corner. Open, first attempt.
+- **Cause:** the switch was cut from 800 to 600 um for band overlap (see above), and at ss_hot its
+  gate drive is 1.62 V less the 69 mV on-state level of its source and drain.
+- **Attempts:** figures from scratch copies of the tree at commit 520bb88, drawn and extracted,
+  run with `signoff sim` (bench ron of the band switch's own configuration, the macro's tune and
+  start-up benches, the crossings' tune bench).
+  1. The width: about 700 um would meet 1.7 Ohm but add to the off branch and cost band overlap
+     (estimate, not drawn).
+  2. More gate drive when on: the pull-downs' sources on vss instead of vlow, layout and
+     schematic. A forced scan of the on-state level at ss_hot gave 1.835, 1.795, 1.763 and
+     1.733 Ohm at 69, 40, 20 and 0 mV, so even vss does not reach 1.7 Ohm at 600 um. Drawn: 1.733
+     Ohm at ss_hot. The device stress got worse (2.007 V on the tune bench at ff_hot, 2.026 V on
+     the start-up bench at ff_cold), from a pull-down's gate-to-drain voltage once its drain
+     ripples below ground, which vlow prevents. Rejected.
+  3. A 675 um switch (a ninth 75 um device drawn above the other eight) meets the row: 1.651 Ohm
+     at ss_hot, 1.157 at tt, 0.619 at ff_cold. Its off branch gains 34 to 38 fF, which took the
+     band overlap at the slow, low-MIM, high-supply crossing from 29.1 to 14.7 MHz with L2 at
+     8.5 nH. With L2 at 8.9 nH (two 4.45 nH halves, the same Q) the overlap is 31.5 MHz there,
+     38.7 MHz at the low-supply twin and 50.9 MHz at ff_cold; coverage after trim is 1023.6 to
+     2033.4 MHz at ss_hot and 1071.5 to 1941.9 MHz at ff_cold (the high edge's margin falls from
+     3.1% to 2.2%); the Kvco spread is 3.72 at ss_hot; the stress figures move by under 0.5 mV.
+- **Still open:** best figure 1.835 Ohm on the macro as signed off. The third attempt meets the
+  row in these scratch runs but is not adopted yet: its model, sweep, MSB and band-switch settling
+  benches and the remaining crossings were not run with it, and it moves L2, the layout and the
+  band plan that every other figure rests on.
 
 ## Model 1.3% above the transistors at ff_cold
 - **Failed:** the first model, with every block reduced to its admittance at the fundamental
@@ -184,3 +205,14 @@ final run, whose figures the README reports with its commit.
 - **Fix:** the neighbour choice uses the same reach weighting as the band threshold: the
   lower-frequency code takes the target only within REACH_WEIGHT / 256 (57 / 256, from the
   typical model's table) of the gap above it. The same table then gave no miss at ss_cold or tt.
+
+## Model without a start-up at one crossing
+- **Failed:** with the drive amplitudes cut to 0.6 to 1.6 V to save CI time, the crossings' tune
+  bench stopped at ff_caphi_hv (fast, high MIM, 85 C, 1.98 V): the model found the tank's net
+  conductance still positive at 0.6 V for a setting of its trim sweep, so it had no amplitude to
+  solve and the bench gave no figure (CI run of commit dfae48a, crossings configuration).
+- **Cause:** at the top of a trim sweep the tank's loss at 2.2 GHz nearly matches the core's
+  negative conductance, and the swing the model must find lies below the lowest drive amplitude.
+- **Fix:** a drive amplitude of 0.4 V added below the others: the bench then runs there, with
+  the model 0.27% from the transistors and the stress figure that the open list names (scratch
+  `signoff sim` of the crossings' tune bench at ff_caphi_hv, commit 520bb88 with the change).
