@@ -128,12 +128,24 @@ final run, whose figures the README reports with its commit.
 ## Core gm below its budget
 - **Failed:** the drawn core's gmn + gmp at 5.0 mA read 36.7 mS at tt and 32.8 mS at ss_hot
   against the 37 mS that a margin of 2.5 on the high band's lowest Rp needs (its own
-  configuration).
+  configuration). Fast and hot at the low supply (ff_hot_lv) it still reads 36.25 mS.
 - **Cause:** 80 um PMOS gave little gmp (7.4 mS at ss_hot), and 120 um NMOS near weak inversion
-  little more than 25 mS.
-- **Fix:** both pairs 160 um (a schematic sweep of 80/120 to 160/160 um at ss_hot gave 32.0 to
-  37.5 mS, for 0.14 pF more differential C): 38.4 mS at ss_hot on the drawn core. Fast and hot
-  it reads 36.3 mS (the crossings), still open there, first attempt.
+  little more than 25 mS. Fast and hot, gm at a fixed current is lowest.
+- **Attempts:** the second and third from scratch copies of the tree at commit 520bb88, drawn and
+  extracted (core_gm of the core's and the crossings' configurations, the macro's tune bench).
+  1. Both pairs 160 um (a schematic sweep of 80/120 to 160/160 um at ss_hot gave 32.0 to
+     37.5 mS, for 0.14 pF more differential C): 38.4 mS at ss_hot, adopted; 36.25 mS at
+     ff_hot_lv.
+  2. Both pairs 180 um: 37.79 mS at ff_hot_lv and 40.08 mS at ss_hot. The added C lowers the
+     high edge to 1934.9 MHz at ff_cold (from 1958.8) with the band overlap at 51.1 MHz, and the
+     tune rows hold at ss_hot and ff_cold.
+  3. NMOS 200 um with the PMOS at 160 um: 38.46 mS at ff_hot_lv and 40.75 mS at ss_hot, and the
+     tune bench meets its rows at tt, ss_cold, ss_hot, ff_cold and ff_hot and at the ff_hot_lv,
+     ss_caplo_hv (band overlap 29.9 MHz) and ss_cold_hv crossings; the least swing is 0.672 V at
+     ff_hot_lv.
+- **Still open:** best figure 36.25 mS at ff_hot_lv on the core as signed off. The third attempt
+  meets the row in these scratch runs and is the candidate fix, not adopted yet because the
+  model, start-up, sweep and MSB benches and the faults were not rerun with it.
 
 ## Failures at the crossings
 - **Failed:** the first crossings run (commit cdfb77d) gave a band overlap of 8.8 MHz with slow
@@ -216,3 +228,30 @@ final run, whose figures the README reports with its commit.
 - **Fix:** a drive amplitude of 0.4 V added below the others: the bench then runs there, with
   the model 0.27% from the transistors and the stress figure that the open list names (scratch
   `signoff sim` of the crossings' tune bench at ff_caphi_hv, commit 520bb88 with the change).
+
+## LSB step at the fast, high-MIM crossings
+- **Failed:** the capacitor array's LSB step reads 0.1661 pF at ff_caphi_lv and 0.1666 pF at
+  ff_caphi_hv against 0.1216 to 0.1644 pF, the 0.143 pF step plus or minus 15%. Over the corners
+  and crossings it runs from 0.1218 pF (ss_caplo_lv) to 0.1666 pF, -14.8% to +16.5%. These and
+  the figures below are from scratch copies of the tree at commit 520bb88 (bench capbank_lsb at
+  the array's three corners and the six crossings, the macro's tune and start-up benches, all on
+  the extracted blocks).
+- **Cause:** a 13.1 um MIM moves +13.1% and -12.3% with the MIM corner, its plate growth
+  included. The switch's off capacitance, about 0.040 pF at tt in series with the two MIMs (about
+  0.012 pF of it finger metal), does not follow the MIM corner and widens that to a high-over-low
+  ratio of about 1.34, and slow switches add about 2% more. The whole spread, 1.368, is wider than
+  the window's 1.352, so no MIM size holds both ends. The on-resistance does not move the step.
+- **Attempts:**
+  1. The first design, 13.1 um MIMs and a 94 um switch, meets the array's own corners and misses
+     at both ff_caphi crossings.
+  2. 13.0 um MIMs bring the high end to 0.1637 pF at ff_caphi_hv, but the low end falls to
+     0.1195 pF at ss_caplo_lv and 0.1201 pF at ss_caplo_hv.
+  3. A 56 um LSB switch with 12.62 um MIMs, and cfix raised from 0.20 to 0.38 pF for the off
+     capacitance the array loses, holds the step at 0.1221 to 0.1639 pF everywhere, and the tune
+     bench meets its rows at ss_hot, ff_cold, ff_hot and ss_caplo_hv. The switch's Ron rises from
+     about 10 to 17 Ohm, and the least swing at ff_caphi_lv (low band code 15, vtune 1.5 V, trim
+     code 1, a probe on transistors) falls from 0.612 to 0.591 V, under 0.6 V. A 66 um switch
+     holds the step within 0.1% of both limits and gives 0.600 V there.
+- **Still open:** Ron times off capacitance sets both the step's spread and the array's loss, and
+  no switch width holds the window and 0.6 V of swing at ff_caphi_lv together. The array keeps
+  its 94 um switches; best figure 0.1661 pF at ff_caphi_lv.
