@@ -139,8 +139,8 @@ final run, whose figures the README reports with its commit.
   2. Both pairs 180 um: 37.79 mS at ff_hot_lv and 40.08 mS at ss_hot. The added C lowers the
      high edge to 1934.9 MHz at ff_cold (from 1958.8) with the band overlap at 51.1 MHz, and the
      tune rows hold at ss_hot and ff_cold.
-  3. NMOS 200 um with the PMOS at 160 um: 38.46 mS at ff_hot_lv and 40.75 mS at ss_hot, and the
-     tune bench meets its rows at tt, ss_cold, ss_hot, ff_cold and ff_hot and at the ff_hot_lv,
+  3. NMOS 200 um with the PMOS at 160 um, and cfix cut from 0.20 to 0.14 pF to give back the
+     added C: 38.46 mS at ff_hot_lv and 40.75 mS at ss_hot, and the tune bench meets its rows at tt, ss_cold, ss_hot, ff_cold and ff_hot and at the ff_hot_lv,
      ss_caplo_hv (band overlap 29.9 MHz) and ss_cold_hv crossings; the least swing is 0.672 V at
      ff_hot_lv.
 - **Still open:** best figure 36.25 mS at ff_hot_lv on the core as signed off. The third attempt
