@@ -139,6 +139,11 @@ configurations running beside it) and then its three planted faults one after an
 4 crossings, the model bench's block decks (two sets at each corner but tt), the start-up and
 sweep benches, the flow (about 7 minutes on one core) and the faults' reruns make up the CPU
 count. On 2 cores expect about 80 minutes.
+The last run, of commit 8eca86c (one more drive amplitude for the model, 0.4 V, so that the
+crossings' tune bench solves at ff_caphi_hv), was green with the same verdicts and every fault
+caught; it took 49 minutes and 195 CPU-minutes because the machine was shared with other
+simulation work at the time. Its model rows moved by under 1 MHz and 0.1 dB from the table
+above, and the model agreed with the transistors within 0.21% to 0.61%.
 
 ## Repository
 
