@@ -292,6 +292,62 @@ def kvco(f_at_lo, f_at_hi, v_lo: float = 0.3, v_hi: float = 1.5) -> float:
     return (f_hi - f_lo) / (v_hi - v_lo)
 
 
+def local_kvcos(vtunes, freqs) -> np.ndarray:
+    """Local Kvco of each segment between adjacent vtune points, (f[k+1] - f[k]) /
+    (v[k+1] - v[k]) in Hz/V. Fails on fewer than two points, unequal lengths, vtunes that do
+    not rise, or a non-positive frequency."""
+    v, f = _array("vtunes", vtunes), _array("freqs", freqs)
+    if v.size != f.size or v.size < 2:
+        raise MeasureError(f"local Kvco: {v.size} vtunes and {f.size} frequencies; need two or more of each")
+    if np.any(np.diff(v) <= 0.0):
+        raise MeasureError(f"local Kvco: vtunes must rise, got {v.tolist()}")
+    if np.any(f <= 0.0):
+        raise MeasureError("local Kvco: frequencies must be positive")
+    return np.diff(f) / np.diff(v)
+
+
+def kvco_local_ratio(vtunes, freqs) -> float:
+    """Largest over smallest |local Kvco| within one setting (see local_kvcos). Fails on a
+    zero local Kvco or segments that tune both ways."""
+    k = local_kvcos(vtunes, freqs)
+    if np.any(k == 0.0) or (np.any(k > 0.0) and np.any(k < 0.0)):
+        raise MeasureError(f"local Kvco: segments of both signs or zero, {k.tolist()}")
+    return float(np.max(np.abs(k)) / np.min(np.abs(k)))
+
+
+def reach(vtunes, freqs, v_cal: float) -> tuple[float, float]:
+    """Tuning reach from v_cal: (f at the lowest vtune - f(v_cal), f(v_cal) - f at the highest
+    vtune), f(v_cal) linear between the points around it. Both are positive for this VCO.
+    Fails when v_cal lies outside the sweep (see local_kvcos for the other checks)."""
+    local_kvcos(vtunes, freqs)
+    v, f = _array("vtunes", vtunes), _array("freqs", freqs)
+    vc = _number("v_cal", v_cal)
+    if not v[0] < vc < v[-1]:
+        raise MeasureError(f"reach: v_cal {vc} V lies outside the sweep {v[0]} to {v[-1]} V")
+    f_cal = float(np.interp(vc, v, f))
+    return float(f[0] - f_cal), float(f_cal - f[-1])
+
+
+def reach_ratio(vtunes, freqs, v_cal: float) -> float:
+    """Larger over smaller of the two reaches from v_cal (see reach). Fails when either reach
+    is not positive."""
+    up, down = reach(vtunes, freqs, v_cal)
+    if up <= 0.0 or down <= 0.0:
+        raise MeasureError(f"reach: {up:.6g} Hz up and {down:.6g} Hz down; both must be positive")
+    return max(up, down) / min(up, down)
+
+
+def pushing(f_low_supply, f_high_supply, v_low: float, v_high: float) -> float:
+    """Supply pushing (f(v_high) - f(v_low)) / (v_high - v_low) in Hz/V."""
+    f_lo, f_hi = _number("f_low_supply", f_low_supply), _number("f_high_supply", f_high_supply)
+    v_lo, v_hi = _number("v_low", v_low), _number("v_high", v_high)
+    if f_lo <= 0.0 or f_hi <= 0.0:
+        raise MeasureError(f"pushing: frequencies must be positive, got {f_lo:.6g}, {f_hi:.6g}")
+    if v_hi <= v_lo:
+        raise MeasureError(f"pushing: v_high ({v_hi}) must be above v_low ({v_lo})")
+    return (f_hi - f_lo) / (v_hi - v_lo)
+
+
 def spread(kvcos: Iterable[float]) -> float:
     """Kvco spread = max|Kvco| / min|Kvco| across codes. Fails on an empty list, a zero or
     non-finite Kvco, or Kvcos of both signs (a code tuning the wrong way)."""
@@ -476,6 +532,29 @@ def settling_time(t, f, t_step: float, tolerance: float, final_window: float) ->
     if j == f.size - 1:
         raise MeasureError("settling: the frequency is still outside the tolerance at the end of the record")
     return float(t[j + 1] - step), final
+
+
+def amplitude_ratio_min(t, v, t_step: float, final_window: float, window: float) -> tuple[float, float]:
+    """Least amplitude after a step at t_step over the settled amplitude. The record after
+    t_step is cut into windows of `window` seconds at half-window steps, and each window's
+    amplitude is its largest |v - m|, with m the mean over the last final_window seconds; a
+    window at least one period long finds every running cycle's peak, and a stop shows as a
+    window near zero. A_final is the mean of the window amplitudes inside the final window.
+    Returns (least window amplitude after t_step / A_final, A_final). Fails when the windows
+    do not fit between t_step and the record's end or A_final is not positive."""
+    t, v = _waveform(t, v)
+    step, w, win = _number("t_step", t_step), _number("final_window", final_window), _number("window", window)
+    if win <= 0.0 or w < win:
+        raise MeasureError(f"window: {win:.6g} s must be positive and no longer than the final window")
+    if not t[0] <= step < t[-1] - w:
+        raise MeasureError(f"t_step: {step:.6g} s must lie in the record and before its final window")
+    m = _window_mean(t, v, float(t[-1] - w), float(t[-1]))
+    starts = np.arange(step, t[-1] - win + 1e-18, win / 2)
+    peaks = np.array([np.max(np.abs(v[(t >= a) & (t <= a + win)] - m), initial=0.0) for a in starts])
+    final = float(np.mean(peaks[starts >= t[-1] - w]))
+    if not final > 0.0:
+        raise MeasureError(f"amplitude ratio: settled amplitude {final:.6g} is not positive")
+    return float(np.min(peaks) / final), final
 
 
 def started(t, v, window: float, floor: float) -> bool:

@@ -37,10 +37,22 @@ set placement {
     {t2 t1 b3 b2 b3 t2}
 }
 
+# MSB units on the second gate line g2_b3, by placement row from the top and column: one in
+# each quadrant and each row, centred on the array like the other four
+set msb_group_b {{0 1} {1 4} {2 1} {3 4}}
+
 # channel lines below every row, bottom up
-set lines {vb_t0 vb_t1 vb_t2 vb_b0 vb_b1 vb_b2 vb_b3 g_t0 g_t1 g_t2 g_b0 g_b1 g_b2 g_b3 vss}
+set lines {vb_t0 vb_t1 vb_t2 vb_b0 vb_b1 vb_b2 vb_b3 g_t0 g_t1 g_t2 g_b0 g_b1 g_b2 g_b3 g2_b3 vss}
 
 # ---- Drawing procedures ----
+
+proc gate_net {plan_row plan_column bit} {
+    global msb_group_b
+    if {$bit eq "b3" && [list $plan_row $plan_column] in $msb_group_b} {
+        return g2_b3
+    }
+    return g_$bit
+}
 
 proc um {value} {
     return "[format %.3f $value]um"
@@ -121,7 +133,7 @@ proc fet_frame {x y w nf kind} {
 
 # ---- Array unit: MIM to tp, switch, MIM to tn, two bias resistors ----
 
-proc unit {name column row kind bit} {
+proc unit {name column row kind bit gate} {
     global unit_pitch row_pitch mim_center mim_inset res_base link_y unit_mim unit_fet bias_segment lines
     set xu   [expr {$column * $unit_pitch}]
     set yr   [expr {$row * $row_pitch}]
@@ -168,9 +180,9 @@ proc unit {name column row kind bit} {
     }
     lassign [fet_frame $fet_x $fet_y $w 8 nfet] gate_x - body_x
     set line_y [expr {$yr + 0.6}]
-    rect m1 [expr {$body_x - 0.145}] [expr {$line_y + 0.7 * 14 - 0.2}] [expr {$body_x + 0.145}] \
-        [expr {$fet_y + 1.0}]
-    via via1 $body_x [expr {$line_y + 0.7 * 14}]
+    set vss_line [expr {$line_y + 0.7 * [lsearch $lines vss]}]
+    rect m1 [expr {$body_x - 0.145}] [expr {$vss_line - 0.2}] [expr {$body_x + 0.145}] [expr {$fet_y + 1.0}]
+    via via1 $body_x $vss_line
 
     if {$bit eq "d"} {
         # dummy: plates, switch nodes and gate tied to vss
@@ -198,7 +210,7 @@ proc unit {name column row kind bit} {
     }
 
     # gate and bias stubs into the channel
-    set gate_line [expr {$line_y + 0.7 * [lsearch $lines g_$bit]}]
+    set gate_line [expr {$line_y + 0.7 * [lsearch $lines $gate]}]
     set bias_line [expr {$line_y + 0.7 * [lsearch $lines vb_$bit]}]
     rect m1 [expr {$gate_x - 0.14}] [expr {$gate_line - 0.2}] [expr {$gate_x + 0.14}] [expr {$fet_y + 0.9}]
     via via1 $gate_x $gate_line
@@ -271,13 +283,16 @@ for {set row 0} {$row < $row_count} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set bit d
         set kind lsb
+        set gate ""
         if {$row > 0 && $row < $row_count - 1 && $column > 0 && $column < $columns - 1} {
-            set bit [lindex $placement [expr {$row_count - 2 - $row}] [expr {$column - 1}]]
+            set plan_row [expr {$row_count - 2 - $row}]
+            set bit [lindex $placement $plan_row [expr {$column - 1}]]
+            set gate [gate_net $plan_row [expr {$column - 1}] $bit]
             if {[string index $bit 0] eq "t"} {
                 set kind trim
             }
         }
-        unit u${row}_$column $column $row $kind $bit
+        unit u${row}_$column $column $row $kind $bit $gate
     }
 }
 
@@ -294,11 +309,13 @@ for {set i 0} {$i < [llength $lines]} {incr i} {
         if {$net eq "vss"} {
             set end $columns
         } elseif {$row > 0 && $row < $row_count - 1} {
-            set bit [lindex [split $net _] 1]
-            set placed [lindex $placement [expr {$row_count - 2 - $row}]]
-            set taps [lsort -integer [lsearch -all -exact $placed $bit]]
-            if {[llength $taps] > 0} {
-                set end [expr {[lindex $taps end] + 2}]
+            set plan_row [expr {$row_count - 2 - $row}]
+            set plan_column 0
+            foreach bit [lindex $placement $plan_row] {
+                if {$bit ne "d" && $net in [list vb_$bit [gate_net $plan_row $plan_column $bit]]} {
+                    set end [expr {$plan_column + 2}]
+                }
+                incr plan_column
             }
         }
         if {$end > 0} {
@@ -409,6 +426,26 @@ foreach {bit stage} $stages {
     rect m4 [expr {$turn_x - 0.22}] [expr {$y - 0.3}] [expr {$cd_x + 2.0}] [expr {$y + 0.3}]
     via via2 $cd_via_x [track_y $base vss]
     incr k
+}
+
+# Rdb3: folded under the b3 driver, from the g_b3 spine to the g2_b3 spine, both pads at
+# its foot; the two spines run down past the array to meet it
+set rd_x      -40.0
+set rd_y      -5.6
+set rd_legs   12
+set rd_fold   8.23     ;# 100 kOhm, L 96.03 as extracted: group B about 70 ns behind group A
+device res_high_po_0p35 Rdb3 $rd_x $rd_y {} l $rd_fold nx $rd_legs snake 1 guard 0
+set pad_y [expr {$rd_y + 1.0}]
+set low_y [expr {$rd_y - 0.3}]
+foreach {pad y line} [list [expr {$rd_x + 0.175}] $low_y g_b3 \
+                           [expr {$rd_x + 0.175 + 0.83 * ($rd_legs - 1)}] $pad_y g2_b3] {
+    set spine [expr {-2.0 - 0.8 * [lsearch $lines $line]}]
+    via mcon $pad $pad_y
+    rect m1 [expr {$pad - 0.17}] [expr {$y - 0.2}] [expr {$pad + 0.17}] [expr {$pad_y + 0.2}]
+    via via1 $pad $y
+    rect m2 $pad [expr {$y - 0.15}] $spine [expr {$y + 0.15}]
+    rect m1 [expr {$spine - 0.17}] [expr {$y - 0.2}] [expr {$spine + 0.17}] 0.6
+    via via1 $spine $y
 }
 
 # supply, mid-rail and vlow verticals beside the drivers

@@ -416,3 +416,117 @@ def test_admittance_rejects_garbled_input(bad):
         args[1] = i[:-5]
     with pytest.raises(MeasureError):
         ms.admittance(*args)
+
+
+# ---- amplitude through a step ----
+def _dipped(dips, t_end=400e-9, dt=5e-12):
+    """A 1.5 GHz sine of 0.8 V whose amplitude falls to depth over (start, stop) for each
+    (start, stop, depth) in dips."""
+    t = np.arange(0.0, t_end, dt)
+    a = np.full(t.size, A0)
+    for start, stop, depth in dips:
+        a[(t >= start) & (t < stop)] = A0 * depth
+    return t, a * np.sin(2 * np.pi * F0 * t)
+
+
+def test_amplitude_ratio_finds_a_dip():
+    t, v = _dipped([(150e-9, 170e-9, 0.4)])
+    ratio, final = ms.amplitude_ratio_min(t, v, 100e-9, 100e-9, 1.5 / F0)
+    assert final == pytest.approx(A0, rel=2e-3)
+    assert ratio == pytest.approx(0.4, abs=0.01)
+
+
+def test_amplitude_ratio_sees_a_stop():
+    # The oscillation stops for 15 ns: a window inside the stop reads zero.
+    t, v = _dipped([(150e-9, 165e-9, 0.0)])
+    ratio, _ = ms.amplitude_ratio_min(t, v, 100e-9, 100e-9, 1.5 / F0)
+    assert ratio < 0.01
+
+
+@pytest.mark.parametrize("dips", [[(150e-9, 170e-9, 0.7), (220e-9, 240e-9, 0.3)],
+                                  [(150e-9, 170e-9, 0.3), (220e-9, 240e-9, 0.7)]],
+                         ids=["deeper-later", "deeper-first"])
+def test_amplitude_ratio_takes_the_deeper_dip_in_either_order(dips):
+    t, v = _dipped(dips)
+    ratio, _ = ms.amplitude_ratio_min(t, v, 100e-9, 100e-9, 1.5 / F0)
+    assert ratio == pytest.approx(0.3, abs=0.01)
+
+
+def test_amplitude_ratio_ignores_what_came_before_the_step():
+    t, v = _dipped([(50e-9, 70e-9, 0.2)])
+    ratio, _ = ms.amplitude_ratio_min(t, v, 100e-9, 100e-9, 1.5 / F0)
+    assert ratio == pytest.approx(1.0, abs=0.01)
+
+
+def test_amplitude_ratio_rejects_bad_input():
+    t, v = _dipped([])
+    with pytest.raises(ms.MeasureError):
+        ms.amplitude_ratio_min(t, v, 350e-9, 100e-9, 1.5 / F0)    # step inside the final window
+    with pytest.raises(ms.MeasureError):
+        ms.amplitude_ratio_min(t, v, 100e-9, 100e-9, 0.0)         # no window
+    with pytest.raises(ms.MeasureError):
+        ms.amplitude_ratio_min(t, np.zeros_like(t), 100e-9, 100e-9, 1.5 / F0)   # nothing oscillates
+    with pytest.raises(ms.MeasureError):
+        ms.amplitude_ratio_min(t, v[:-5], 100e-9, 100e-9, 1.5 / F0)             # lengths differ
+    with pytest.raises(ms.MeasureError):
+        ms.amplitude_ratio_min(t, np.where(t > 200e-9, np.nan, v), 100e-9, 100e-9, 1.5 / F0)
+
+
+# ---- local Kvco, reach and pushing ----
+VT = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
+
+
+def test_local_kvco_ratio_known_answer():
+    # Kvco -20, -40, -100, -200, -100, -50 MHz/V over 0.2 V steps: ratio 10.
+    f = np.cumsum([2000e6, -4e6, -8e6, -20e6, -40e6, -20e6, -10e6])
+    assert ms.local_kvcos(VT, f) == pytest.approx([-20e6, -40e6, -100e6, -200e6, -100e6, -50e6])
+    assert ms.kvco_local_ratio(VT, f) == pytest.approx(10.0)
+
+
+def test_local_kvco_ratio_rejects_bad_input():
+    f = [2000e6, 1990e6, 1980e6, 1970e6, 1960e6, 1950e6, 1940e6]
+    with pytest.raises(ms.MeasureError):
+        ms.kvco_local_ratio(VT, f[:-1])                        # a point missing
+    with pytest.raises(ms.MeasureError):
+        ms.kvco_local_ratio(VT[::-1], f)                       # vtunes falling
+    with pytest.raises(ms.MeasureError):
+        ms.kvco_local_ratio(VT, f[:3] + [1985e6] + f[4:])      # a segment tuning the other way
+    with pytest.raises(ms.MeasureError):
+        ms.kvco_local_ratio(VT, f[:2] + [1990e6] + f[3:])      # a flat segment
+    with pytest.raises(ms.MeasureError):
+        ms.kvco_local_ratio(VT, [float("nan")] + f[1:])
+
+
+def test_reach_known_answer_and_ratio_in_both_orders():
+    # 60 MHz above 0.9 V and 180 MHz below it: ratio 3 whichever side is longer.
+    f = [2000e6, 1990e6, 1975e6, 1940e6, 1880e6, 1790e6, 1760e6]
+    up, down = ms.reach(VT, f, 0.9)
+    assert (up, down) == (pytest.approx(60e6), pytest.approx(180e6))
+    assert ms.reach_ratio(VT, f, 0.9) == pytest.approx(3.0)
+    mirrored = [2000e6 + 1760e6 - x for x in f[::-1]]
+    up, down = ms.reach(VT, mirrored, 0.9)
+    assert (up, down) == (pytest.approx(180e6), pytest.approx(60e6))
+    assert ms.reach_ratio(VT, mirrored, 0.9) == pytest.approx(3.0)
+    # between points, linear: f(1.0) = 1910 MHz
+    assert ms.reach(VT, f, 1.0) == (pytest.approx(90e6), pytest.approx(150e6))
+
+
+def test_reach_rejects_bad_input():
+    f = [2000e6, 1990e6, 1975e6, 1940e6, 1880e6, 1790e6, 1760e6]
+    with pytest.raises(ms.MeasureError):
+        ms.reach(VT, f, 1.6)                                   # outside the sweep
+    with pytest.raises(ms.MeasureError):
+        ms.reach_ratio(VT, [1760e6] + f[1:-1] + [2000e6], 0.9)  # one reach negative
+    with pytest.raises(ms.MeasureError):
+        ms.reach(VT, f, None)
+
+
+def test_pushing_known_answer_and_sign():
+    assert ms.pushing(1900e6, 1902e6, 1.7, 1.9) == pytest.approx(10e6)
+    assert ms.pushing(1902e6, 1900e6, 1.7, 1.9) == pytest.approx(-10e6)
+    with pytest.raises(ms.MeasureError):
+        ms.pushing(1900e6, 1902e6, 1.9, 1.7)                   # supplies swapped
+    with pytest.raises(ms.MeasureError):
+        ms.pushing(0.0, 1902e6, 1.7, 1.9)
+    with pytest.raises(ms.MeasureError):
+        ms.pushing(None, 1902e6, 1.7, 1.9)

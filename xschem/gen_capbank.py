@@ -20,6 +20,7 @@ R_MID_L = 39.15            # about 40 kOhm
 R_MID_LOW_L = 35.1         # vmid to vlow, about 36 kOhm
 R_LOW_L = 3.05             # vlow to vss, about 4 kOhm: vlow = vdd/20
 R_GATE_L = 19.1            # gate isolation, about 20 kOhm
+R_DELAY_L = 96             # MSB group B behind group A, about 100 kOhm
 GATE_DECAP_UM = 16         # 0.52 pF MIM on each driver output
 VMID_DECAP_UM = 24.93      # four equal MIMs, 5.03 pF on vmid
 VMID_DECAP_COUNT = 4       # the kit's MIM stops at 30 um a side
@@ -93,6 +94,12 @@ def res(name, x, y, p, m, length, w=0.35):
     lab(x - 20, y, 'vss')
 
 
+# MSB units by their slot in the array placement of layout/capbank.tcl (row from the top,
+# column), in unit order; group B, on the second gate line, takes one slot in each quadrant
+# and each row, so both groups keep the array's centre
+MSB_SLOTS = [(0, 1), (0, 3), (1, 0), (1, 4), (2, 1), (2, 5), (3, 2), (3, 4)]
+MSB_GROUP_B = [(0, 1), (1, 4), (2, 1), (3, 4)]
+
 # bits: (pin, units, unit kind)
 BITS = [('b3', 8, 'lsb'), ('b2', 4, 'lsb'), ('b1', 2, 'lsb'), ('b0', 1, 'lsb'),
         ('t2', 4, 'trim'), ('t1', 2, 'trim'), ('t0', 1, 'trim')]
@@ -160,9 +167,21 @@ for bi, (pin, n, kind) in enumerate(BITS):
         a, b = f'{pin}u{u}a', f'{pin}u{u}b'
         mim(f'C{pin}u{u}p', x, y, a, 'tp', side)
         mim(f'C{pin}u{u}n', x + 60, y, b, 'tn', side)
-        nfet(f'M{pin}u{u}', x + 160, y, a, gk, b, sw_w, sw_nf)
+        gate = gk
+        if pin == 'b3' and MSB_SLOTS[u] in MSB_GROUP_B:
+            gate = f'{gk}2'
+        nfet(f'M{pin}u{u}', x + 160, y, a, gate, b, sw_w, sw_nf)
         res(f'R{pin}u{u}a', x + 260, y, a, vbk, R_BIAS_L)
         res(f'R{pin}u{u}b', x + 320, y, b, vbk, R_BIAS_L)
+    if pin == 'b3':
+        group_b = [u for u in range(n) if MSB_SLOTS[u] in MSB_GROUP_B]
+        res(f'Rd{pin}', -140, y + 160, gk, f'{gk}2', R_DELAY_L)
+        text(100 + 600 * n, y - 60,
+             f'Rd{pin}: {R_DELAY_L} um of res_high_po 0.35 (about 100 kOhm) and group B\'s four gates (0.7 pF) switch units\n'
+             f'{", ".join(f"u{u}" for u in group_b)} on {gk}2 about 70 ns after the other four. A switch loads the tank hardest while\n'
+             'its on-resistance passes 1/(w C): eight at once pulled the amplitude under half, two groups halve that loss.\n'
+             'Group B holds placement slots (row, column) ' + ', '.join(f'({r}, {c})' for r, c in MSB_GROUP_B)
+             + ': one in each\nquadrant and each row, centred on the array like the other four.')
     if bi == 0:
         text(100, y - 200,
              f'LSB unit: two {mim_pf(LSB_MIM_UM):.3f} pF MIMs ({LSB_MIM_UM} um) in series, 0.176 pF on;\n'
@@ -181,7 +200,7 @@ text(-600, y0 + 300 * len(BITS) - 100,
      'least) drives the switch gates. At enable the tank common-mode step couples through the on switches\n'
      'into their gate line; a 4 um PMOS let the MSB line rise 0.13 V above a 1.98 V supply.\n'
      f'Gate isolation: Rg (20 kOhm) and Cd ({mim_pf(GATE_DECAP_UM):.2f} pF MIM) between each driver and its gate line keep\n'
-     'the driver output off the ripple that the gates pick up from the switch nodes (8 units: 20 k x 1.2 pF = 24 ns).\n'
+     'the driver output off the ripple that the gates pick up from the switch nodes (4 units: 20 k x 0.6 pF = 12 ns).\n'
      'Bias: every switch node sees 200 kOhm (res_high_po) to its bit line vb_<bit>, which MNP holds\n'
      'at vlow when on and MNM at vmid when off. 200 kOhm keeps the off-state loss under 2% of the tank Rp; node time constant about 70 ns.')
 
