@@ -13,9 +13,10 @@ xl2a tp la ind_l2half
 xl2b lb tn ind_l2half
 xsw  la lb band en vdd vss bandsw
 * ---- active blocks and tuning ----
+* The tail feeds the varactor's gate bias (ivb) and the band switch's settling pulse (fs).
 xcore tp tn top vss core
-xtail vdd vss iref en band top nbias tail
-xvar tp tn vtune vdd vss varactor
+xtail vdd vss iref en band top nbias ivb fs tail
+xvar tp tn vtune vdd vss ivb varactor
 xcap tp tn b3 b2 b1 b0 t2 t1 t0 vdd vss capbank
 xbuf tp tn nbias outp outn vdd vss buffer
 * ---- tank wiring ----

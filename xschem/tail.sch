@@ -92,15 +92,36 @@ C {devices/lab_pin.sym} 720 400 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=MNX L=0.15 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 720 220 0 0 {name=l54 lab=pg}
 C {devices/lab_pin.sym} 720 280 0 0 {name=l55 lab=pg_boost_n}
-C {devices/lab_pin.sym} 680 250 0 0 {name=l56 lab=boost}
+C {devices/lab_pin.sym} 680 250 0 0 {name=l56 lab=boost_en}
 C {devices/lab_pin.sym} 720 250 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MPXN L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 220 0 0 {name=l58 lab=pg}
-C {devices/lab_pin.sym} 920 280 0 0 {name=l59 lab=pg_boost_n}
-C {devices/lab_pin.sym} 880 250 0 0 {name=l60 lab=boost_b}
-C {devices/lab_pin.sym} 920 250 0 0 {name=l61 lab=vdd}
-T {MPXN: ties pg_boost_n to pg while en = 0, where MNX alone
-leaves it floating a threshold below vdd.} 860 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MNXH L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 220 0 0 {name=l901 lab=pg_boost_n}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l902 lab=enb}
+C {devices/lab_pin.sym} 920 280 0 0 {name=l903 lab=vss}
+C {devices/lab_pin.sym} 920 250 0 0 {name=l904 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 150 0 0 {name=MPXG1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l905 lab=boost_x}
+C {devices/lab_pin.sym} 980 150 0 0 {name=l906 lab=boost_b}
+C {devices/lab_pin.sym} 1020 180 0 0 {name=l907 lab=vdd}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l908 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MPXG2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l909 lab=boost_en}
+C {devices/lab_pin.sym} 980 250 0 0 {name=l910 lab=enb}
+C {devices/lab_pin.sym} 1020 280 0 0 {name=l911 lab=boost_x}
+C {devices/lab_pin.sym} 1020 250 0 0 {name=l912 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 350 0 0 {name=MNXG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 320 0 0 {name=l913 lab=boost_en}
+C {devices/lab_pin.sym} 1080 350 0 0 {name=l914 lab=boost_b}
+C {devices/lab_pin.sym} 1120 380 0 0 {name=l915 lab=vss}
+C {devices/lab_pin.sym} 1120 350 0 0 {name=l916 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 350 0 0 {name=MNXG2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 320 0 0 {name=l917 lab=boost_en}
+C {devices/lab_pin.sym} 1180 350 0 0 {name=l918 lab=enb}
+C {devices/lab_pin.sym} 1220 380 0 0 {name=l919 lab=vss}
+C {devices/lab_pin.sym} 1220 350 0 0 {name=l920 lab=vss}
+T {MNX closes on boost_en = NOR(boost_b, enb), the boost only while en = 1;
+MNXH holds pg_boost_n at vss while en = 0. With pg_boost_n at vdd while en was 0,
+MNP2's drain rode 23 mV above a 1.98 V supply at enable.} 860 430 0 0 0.2 0.2 {}
 T {Boost leg x20: 1.0 mA while boost is high, so the gate line (about 25 pF
 with the legs' gates) slews in about 30 ns at enable. Switch in the drain,
 so the leg keeps its Vgs.} 660 460 0 0 0.2 0.2 {}
