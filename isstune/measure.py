@@ -337,6 +337,18 @@ def reach_ratio(vtunes, freqs, v_cal: float) -> float:
     return max(up, down) / min(up, down)
 
 
+def equal_reach_vtune(vtunes, freqs) -> float:
+    """The vtune from which the reach up (to the lowest vtune) equals the reach down (to the
+    highest): where f crosses (f[0] + f[-1]) / 2, linear between the points around it. The
+    frequency must fall with vtune at every point (see local_kvcos for the other checks)."""
+    k = local_kvcos(vtunes, freqs)
+    if np.any(k >= 0.0):
+        raise MeasureError(f"equal reach: the frequency must fall with vtune, local Kvco {k.tolist()}")
+    v, f = _array("vtunes", vtunes), _array("freqs", freqs)
+    middle = 0.5 * (f[0] + f[-1])
+    return float(np.interp(middle, f[::-1], v[::-1]))
+
+
 def pushing(f_low_supply, f_high_supply, v_low: float, v_high: float) -> float:
     """Supply pushing (f(v_high) - f(v_low)) / (v_high - v_low) in Hz/V."""
     f_lo, f_hi = _number("f_low_supply", f_low_supply), _number("f_high_supply", f_high_supply)

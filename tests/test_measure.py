@@ -530,3 +530,21 @@ def test_pushing_known_answer_and_sign():
         ms.pushing(0.0, 1902e6, 1.7, 1.9)
     with pytest.raises(ms.MeasureError):
         ms.pushing(None, 1902e6, 1.7, 1.9)
+
+
+def test_equal_reach_vtune_known_answer():
+    # 2000 to 1760 MHz: the middle, 1880 MHz, lies at 1.1 V.
+    f = [2000e6, 1990e6, 1975e6, 1940e6, 1880e6, 1790e6, 1760e6]
+    assert ms.equal_reach_vtune(VT, f) == pytest.approx(1.1)
+    up, down = ms.reach(VT, f, ms.equal_reach_vtune(VT, f))
+    assert up == pytest.approx(down)
+    # between points: the middle of 2000 and 1800 MHz, 1900 MHz, lies a third of the way from 0.9 to 1.1 V
+    g = [2000e6, 1990e6, 1975e6, 1915e6, 1870e6, 1820e6, 1800e6]
+    assert ms.equal_reach_vtune(VT, g) == pytest.approx(0.9 + 0.2 * 15 / 45)
+
+
+def test_equal_reach_vtune_rejects_bad_input():
+    with pytest.raises(ms.MeasureError):
+        ms.equal_reach_vtune(VT, [1760e6, 1790e6, 1880e6, 1940e6, 1975e6, 1990e6, 2000e6])   # rising
+    with pytest.raises(ms.MeasureError):
+        ms.equal_reach_vtune(VT[:-1], [2000e6, 1990e6, 1975e6, 1940e6, 1880e6, 1790e6, 1760e6])

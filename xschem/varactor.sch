@@ -7,14 +7,15 @@ E {}
 T {--------------------------------------------------------------------------------
 varactor.sch   PMOS inversion-mode varactor pair
 --------------------------------------------------------------------------------} -400 -710 0 0 0.3 0.3 {}
-T {n-well at vdd, so the device never accumulates: C rises monotonically with vtune (more
-inversion). Source and drain at vtune; gates MIM-coupled to the tank and biased low through
-res_high_po, which puts the C-V edge in the window (1.0 to 1.3 V).} -400 -560 0 0 0.3 0.3 {}
+T {n-well at vw, vdd through a low-pass, so the device never accumulates: C rises
+monotonically with vtune (more inversion). Source and drain at vtune; gates MIM-coupled
+to the tank and biased near 0 V from vb (the ivb pin), which puts the C-V edge in the window.} -400 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=vtune}
 C {devices/iopin.sym} -400 -290 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -260 0 0 {name=p5 lab=vss}
+C {devices/ipin.sym} -400 -230 0 0 {name=p6 lab=ivb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1_1 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=lC1_1t sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=lC1_1b sig_type=std_logic lab=tp}
@@ -55,33 +56,27 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.5 W=132 nf=12 mult=1 mode
 C {devices/lab_pin.sym} -20 -100 0 0 {name=lM1g sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=lM1s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=lM1d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 20 -100 0 0 {name=lM1b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=lM1b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=M2 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=lM2g sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=lM2s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=lM2d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 120 -100 0 0 {name=lM2b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -100 0 0 {name=lM2b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M3 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=lM3g sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=lM3s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=lM3d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=lM3b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=lM3b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M4 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=lM4g sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 320 -130 0 0 {name=lM4s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=lM4d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 320 -100 0 0 {name=lM4b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -100 0 0 {name=lM4b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M5 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=lM5g sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=lM5s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=lM5d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 420 -100 0 0 {name=lM5b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -100 -60 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -100 -90 0 0 {name=l7 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} -100 -30 0 0 {name=l8 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} -120 -60 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {100 kOhm gate feed: 200 x the reactance of the gate node at 1.9 GHz,
-so it costs the pair little Q; corner 0.2 MHz with Cc.} -380 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=lM5b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=C2_1 model=cap_mim_m3_1 W=24.07 L=24.07 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -330 0 0 {name=lC2_1t sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 700 -270 0 0 {name=lC2_1b sig_type=std_logic lab=tn}
@@ -113,41 +108,66 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M6 L=0.5 W=132 nf=12 mult=1 mo
 C {devices/lab_pin.sym} 680 -100 0 0 {name=lM6g sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 720 -130 0 0 {name=lM6s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=lM6d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 720 -100 0 0 {name=lM6b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -100 0 0 {name=lM6b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=lM7g sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=lM7s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=lM7d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=lM7b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=lM7b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=M8 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=lM8g sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1520 -130 0 0 {name=lM8s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1520 -70 0 0 {name=lM8d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 1520 -100 0 0 {name=lM8b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 -100 0 0 {name=lM8b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M9 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=lM9g sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1620 -130 0 0 {name=lM9s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1620 -70 0 0 {name=lM9d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 1620 -100 0 0 {name=lM9b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -100 0 0 {name=lM9b sig_type=std_logic lab=vw}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=M10 L=0.5 W=132 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1680 -100 0 0 {name=lM10g sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1720 -130 0 0 {name=lM10s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1720 -70 0 0 {name=lM10d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=lM10b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 600 -60 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -90 0 0 {name=l16 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l17 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 580 -60 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=R3 W=0.35 L=172.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 -330 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1500 -270 0 0 {name=l20 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -200 0 0 {name=R4 W=0.35 L=9.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 -230 0 0 {name=l22 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 1500 -170 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Gate bias vb = vdd/18 (0.1 V at 1.8 V): 173 kOhm over 10.2 kOhm,
-9.8 uA. Low enough that the pair is nearly fully inverted by vtune 1.5 V;
-|Vgs| then reaches 1.82 V at vtune 1.5 V with 0.6 V peak a side (ff, -40 C).} 1540 -320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1720 -100 0 0 {name=lM10b sig_type=std_logic lab=vw}
 T {Wire loads come from the drawn layout's extraction: each coupling array's bottom plate
 (met3) to substrate, the gate buses and the tank bus.} 1860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -100 100 0 0 {name=R5 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -100 70 0 0 {name=lR5p sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} -100 130 0 0 {name=lR5m sig_type=std_logic lab=ivb}
+C {devices/lab_pin.sym} -120 100 0 0 {name=lR5b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -20 100 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -20 70 0 0 {name=lC3t sig_type=std_logic lab=ivb}
+C {devices/lab_pin.sym} -20 130 0 0 {name=lC3b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=R6 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 70 0 0 {name=lR6p sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 600 130 0 0 {name=lR6m sig_type=std_logic lab=ivb}
+C {devices/lab_pin.sym} 580 100 0 0 {name=lR6b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 100 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 70 0 0 {name=lC4t sig_type=std_logic lab=ivb}
+C {devices/lab_pin.sym} 680 130 0 0 {name=lC4b sig_type=std_logic lab=vss}
+T {R5, R6 1.47 kOhm gate feeds (W 0.69 / L 2), straight to vb: 2.1 kOhm in all with R7.
+Each gate draws about 2 uA at the swing's negative peaks, which leaves it about 5 mV below
+vb with a time constant of about 30 ns; a large feed left an offset that followed the amplitude.
+Smaller costs Q, as each reads about 1/R across its tank side at RF.} -380 170 0 0 0.2 0.2 {}
+T {C3, C4 1.9 pF (30 um, the kit's largest MIM) on vb beside R5 and R6 return each
+feed's RF current to vss there, not through the vb wiring.} 240 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=R7 W=1.41 L=1.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -330 0 0 {name=lR7p sig_type=std_logic lab=ivb}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=lR7m sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=lR7b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -300 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -330 0 0 {name=lC5t sig_type=std_logic lab=ivb}
+C {devices/lab_pin.sym} 1580 -270 0 0 {name=lC5b sig_type=std_logic lab=vss}
+T {vb = 50 uA x 600 Ohm = 30 mV (R7 W 1.41 / L 1.4). Low, because R7 sits in series
+with both gate feeds and carries both gate currents. Not lower, because |Vgs| of the
+pair at vtune 1.5 V with 0.65 V peak a side already reaches 1.97 V. C5 0.8 pF.} 1640 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -160 0 0 {name=R8 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -190 0 0 {name=lR8p sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1500 -130 0 0 {name=lR8m sig_type=std_logic lab=vw}
+C {devices/lab_pin.sym} 1480 -160 0 0 {name=lR8b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -160 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -190 0 0 {name=lC6t sig_type=std_logic lab=vw}
+C {devices/lab_pin.sym} 1580 -130 0 0 {name=lC6b sig_type=std_logic lab=vss}
+T {R8 10 kOhm (W 0.35 / L 10) with C6 1.9 pF: the well draws about 1.2 uA under the
+full swing, so it sits about 13 mV below vdd, with a 35 to 61 ns time constant.
+The S/D junctions at vtune 1.5 V stay reverse-biased at 1.62 V.} 1640 -200 0 0 0.2 0.2 {}

@@ -17,14 +17,18 @@ vtlo   vslo   0      0.3
 rtlo   vslo   vtlo   1k
 vplo   tplo   cm     dc 0 ac 0.5
 vnlo   tnlo   cm     dc 0 ac -0.5
-xlo    tplo   tnlo   vtlo   vdd    0      varactor
+iblo   0      ivblo  50u
+rblo   ivblo  0      1meg
+xlo    tplo   tnlo   vtlo   vdd    0      ivblo  varactor
 
 * vtune 1.5 V
 vthi   vshi   0      1.5
 rthi   vshi   vthi   1k
 vphi   tphi   cm     dc 0 ac 0.5
 vnhi   tnhi   cm     dc 0 ac -0.5
-xhi    tphi   tnhi   vthi   vdd    0      varactor
+ibhi   0      ivbhi  50u
+rbhi   ivbhi  0      1meg
+xhi    tphi   tnhi   vthi   vdd    0      ivbhi  varactor
 
 .control
 set num_threads=1
