@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 2620 300 0 0 {name=l124 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=MPG2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2820 270 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2820 330 0 0 {name=l126 lab=leg_b_gate}
-C {devices/lab_pin.sym} 2780 300 0 0 {name=l127 lab=boost_b}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=l127 lab=en_late}
 C {devices/lab_pin.sym} 2820 300 0 0 {name=l128 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 450 0 0 {name=MNG1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2620 420 0 0 {name=l129 lab=leg_b_gate}
@@ -243,13 +243,43 @@ C {devices/lab_pin.sym} 2620 450 0 0 {name=l132 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 550 0 0 {name=MNG2 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2620 520 0 0 {name=l133 lab=leg_b_mid}
 C {devices/lab_pin.sym} 2620 580 0 0 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 2580 550 0 0 {name=l135 lab=boost_b}
+C {devices/lab_pin.sym} 2580 550 0 0 {name=l135 lab=en_late}
 C {devices/lab_pin.sym} 2620 550 0 0 {name=l136 lab=vss}
-T {MPBS's gate: low once band_late is high and the boost is over. While en = 0
-drain_b then sits at vdd, and leg B joins top only after the gate line has
-slewed: switched with band alone, MPBS (Vsg about top, 0.5 V, at enable) let the
-legs' gate fall pull drain_b to -0.1 V, 2.09 V across leg B at ff_hot.
-band_late, not band: the boost starts before it, so no glitch at a band rise.} 2560 620 0 0 0.2 0.2 {}
+T {MPBS's gate: low while band_late and en_late are high. While en = 0 drain_b sits at
+vdd, and after enable leg B joins top only once en_late has risen, after the gate line
+has slewed: switched with band alone, MPBS (Vsg about top, 0.5 V, at enable) let the
+legs' gate fall pull drain_b to -0.1 V, 2.09 V across leg B at ff_hot. At a band rise
+leg B joins at once: held off until the boost ended, the high band ran on leg A for
+about 65 ns and the swing fell to a tenth of its settled value.} 2560 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 900 0 0 {name=RDE W=0.35 L=67 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2300 870 0 0 {name=l951 lab=en_f}
+C {devices/lab_pin.sym} 2300 930 0 0 {name=l952 lab=en_rc}
+C {devices/lab_pin.sym} 2280 900 0 0 {name=l953 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CDE model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 870 0 0 {name=l954 lab=en_rc}
+C {devices/lab_pin.sym} 2400 930 0 0 {name=l955 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 850 0 0 {name=MPEL1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2620 820 0 0 {name=l956 lab=vdd}
+C {devices/lab_pin.sym} 2580 850 0 0 {name=l957 lab=en_rc}
+C {devices/lab_pin.sym} 2620 880 0 0 {name=l958 lab=en_late_b}
+C {devices/lab_pin.sym} 2620 850 0 0 {name=l959 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 950 0 0 {name=MNEL1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2620 920 0 0 {name=l960 lab=en_late_b}
+C {devices/lab_pin.sym} 2580 950 0 0 {name=l961 lab=en_rc}
+C {devices/lab_pin.sym} 2620 980 0 0 {name=l962 lab=vss}
+C {devices/lab_pin.sym} 2620 950 0 0 {name=l963 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 850 0 0 {name=MPEL2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 820 0 0 {name=l964 lab=vdd}
+C {devices/lab_pin.sym} 2780 850 0 0 {name=l965 lab=en_late_b}
+C {devices/lab_pin.sym} 2820 880 0 0 {name=l966 lab=en_late}
+C {devices/lab_pin.sym} 2820 850 0 0 {name=l967 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 950 0 0 {name=MNEL2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 920 0 0 {name=l968 lab=en_late}
+C {devices/lab_pin.sym} 2780 950 0 0 {name=l969 lab=en_late_b}
+C {devices/lab_pin.sym} 2820 980 0 0 {name=l970 lab=vss}
+C {devices/lab_pin.sym} 2820 950 0 0 {name=l971 lab=vss}
+T {en_late: en_f through 70 kOhm and a 0.85 pF MIM, about 60 ns, so leg B
+joins after the enable boost has slewed the gate line.} 2300 1010 0 0 0.2 0.2 {}
 T {Leg B: 1.7 mA when band = 1, same unit as leg A. Its gate stays on the gate line and
 MPBS in its drain switches it, so no charge moves between the legs' gates at a band
 change. MPBS 300 um: its drop leaves leg B's Vsd 0.14 V above its Vdsat at ss_cold, 1.62 V.
