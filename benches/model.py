@@ -2,9 +2,12 @@
 # model.py   the model bench: coverage, trim, noise, band select
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -14,6 +17,8 @@ from isstune import model as tank  # noqa: E402
 from isstune.blocks import BlockError  # noqa: E402
 
 T_TRIM, VDD_TRIM = 27.0, 1.8   # the production trim's conditions
+BAND_NAMES = {0: "low", 1: "high"}
+UNITS = {"A": ("na", 1e9, "mhz_per_ma", 1e-9), "V": ("nv", 1e9, "mhz_per_v", 1e-6)}
 
 
 def log(*words):
@@ -27,6 +32,53 @@ def least_overlap(ranges):
     return min(codes + [measure.overlap(ranges[0][0], ranges[1][15])])
 
 
+def signed(value):
+    """A complex sensitivity as one number: its magnitude with the sign of its real part."""
+    return math.copysign(abs(value), complex(value).real)
+
+
+def noise_paths(corner, code, folder):
+    """Every path's phase noise at both points of each band: figures, log lines and
+    model_noise_paths.csv. Returns the figures."""
+    figures = {}
+    rows = ["band,point,vtune_v,f0_hz,amplitude_v,kvco_hz_per_v,source,density,density_unit,"
+            "sensitivity_re,sensitivity_im,sensitivity_unit,count,s_f_hz2_per_hz,pn_1mhz_dbc"]
+    for band, (worst, points) in corner.total_phase_noise(code).items():
+        name = BAND_NAMES[band]
+        figures[f"pn_{name}_total_dbc"] = worst
+        for point in points:
+            op, prefix = point.op, f"pn_{name}_{point.label}"
+            head = f"{band},{point.label},{op.vtune:g},{op.f:.1f},{op.amplitude:.4f},{point.kvco:.6g}"
+            log(f"band {band} {point.label}: code 0, vtune {op.vtune:g} V, {op.f / 1e6:.1f} MHz, "
+                f"Kvco {point.kvco / 1e6:.1f} MHz/V, I_tail {point.i_tail * 1e3:.3f} mA, "
+                f"df/dI_tail {point.df_di / 1e9:.2f} MHz/mA, dVcm/dI_tail {point.dcm_di:.1f} V/A, "
+                f"common mode to gates {point.cm_to_gate.real:.3f}{point.cm_to_gate.imag:+.3f}j; "
+                f"L(1 MHz) {point.total_dbc:.1f} dBc/Hz (estimate)")
+            figures[f"{prefix}_vtune_v"] = op.vtune
+            figures[f"{prefix}_kvco_mhz_per_v"] = point.kvco / 1e6
+            figures[f"{prefix}_total_dbc"] = point.total_dbc
+            figures[f"{prefix}_itail_ma"] = point.i_tail * 1e3
+            figures[f"{prefix}_tail_direct_mhz_per_ma"] = point.df_di / 1e9
+            figures[f"{prefix}_cm_mv_per_ma"] = point.dcm_di
+            figures[f"{prefix}_cm_to_gate"] = point.cm_to_gate.real
+            for term in point.terms:
+                density_name, density_scale, sensitivity_name, sensitivity_scale = UNITS[term.unit]
+                figures[f"{prefix}_{term.source}_{density_name}"] = term.density * density_scale
+                figures[f"{prefix}_{term.source}_{sensitivity_name}"] = signed(term.sensitivity) * sensitivity_scale
+                if math.isfinite(term.dbc):
+                    figures[f"{prefix}_{term.source}_dbc"] = term.dbc
+                log(f"  {term.source:9s} {term.density * density_scale:9.3f} {density_name}/rtHz"
+                    f" x {signed(term.sensitivity) * sensitivity_scale:9.2f} {sensitivity_name}"
+                    f"{' x ' + str(term.count) if term.count > 1 else ''}: {term.dbc:.1f} dBc/Hz")
+                rows.append(f"{head},{term.source},{term.density:.5e},{term.unit}/rtHz,"
+                            f"{complex(term.sensitivity).real:.5e},{complex(term.sensitivity).imag:.5e},"
+                            f"Hz/{term.unit},{term.count},{term.s_f:.5e},{term.dbc:.2f}")
+            rows.append(f"{head},total,,,,,,,{sum(t.s_f for t in point.terms):.5e},{point.total_dbc:.2f}")
+    with open(folder / "model_noise_paths.csv", "w") as out:
+        out.write("\n".join(rows) + "\n")
+    return figures
+
+
 def main():
     env = vcosim.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -34,7 +86,7 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
     # ---- models at the trim's conditions and at the corner ----
-    corner = tank.build(header, netlist, folder / "corner", vdd, None, corner_temp=temp)
+    corner = tank.build(header, netlist, folder / "corner", vdd, None, corner_temp=temp, paths=True)
     if (temp, vdd) == (T_TRIM, VDD_TRIM):
         at_trim = corner
     else:
@@ -69,10 +121,20 @@ def main():
             log(f"band {band} top: {top.f / 1e6:.1f} MHz, A {top.amplitude:.3f} V, Q {top.q:.2f}, "
                 f"Rp {1 / top.g_loss:.1f} Ohm, L(1 MHz) {value:.1f} dBc/Hz (estimate)")
 
+    # ---- phase noise of every path (estimate) ----
+    paths = noise_paths(corner, code, folder)
+
     # ---- band select against this corner's table ----
     table_path = folder / "model_table.csv"
     tank.write_table(corner.table(code), table_path)
-    tank.write_table(corner.table(code, tuple(corner.b.vtunes)), folder / "model_table_full.csv")
+    full = corner.table(code, tuple(corner.b.vtunes))
+    tank.write_table(full, folder / "model_table_full.csv")
+
+    # ---- vtune of equal reach up and down, median over the 32 settings ----
+    sweeps = {}
+    for band, c, v, f in full:
+        sweeps.setdefault((band, c), []).append((v, f))
+    equal = [measure.equal_reach_vtune(*zip(*sorted(points))) for points in sweeps.values()]
     try:
         table = logicsim.read_table(table_path)
     except logicsim.LogicSimError as rejected:
@@ -93,6 +155,8 @@ def main():
         "kvco_spread": measure.spread(kvcos),
         "pn_low_dbc": pn[0][0],
         "pn_high_dbc": pn[1][0],
+        "pn_low_total_dbc": paths.pop("pn_low_total_dbc"),
+        "pn_high_total_dbc": paths.pop("pn_high_total_dbc"),
         "trim_code": code,
         "f_min_pretrim_mhz": pre_lo / 1e6,
         "f_max_pretrim_mhz": pre_hi / 1e6,
@@ -103,6 +167,10 @@ def main():
         "cv_reversals": cv_reversals,
         "bandsel_failures": bandsel_failures,
         "bandsel_targets": bandsel_targets,
+        "v_equal_reach_v": float(np.median(equal)),
+        "v_equal_reach_min_v": min(equal),
+        "v_equal_reach_max_v": max(equal),
+        **paths,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vcosim  # noqa: E402
 from vcosim import Point  # noqa: E402
 from isstune import measure  # noqa: E402
-from isstune.model import V_MID as V_CAL  # noqa: E402
+from isstune.model import V_CAL  # noqa: E402
 
 TRIM = 4                                       # the nominal trim code
 VTUNES = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)   # V

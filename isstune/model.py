@@ -17,12 +17,19 @@ third harmonic's (Groszkowski):
 
 with I3 the third-harmonic current of the core and varactor under the sine drive and Y_lin the
 tank with every block taken at its fundamental C. Without the harmonic term the model reads
-0.6% to 1.3% high at the corners, most where the varactor's swing is largest."""
+0.6% to 1.3% high at the corners, most where the varactor's swing is largest.
+
+The phase noise of every path adds, in power, the core's white term and the frequency noise
+S_f of each other source, L(OFFSET) = S_f / (2 OFFSET^2): the tail's current through the
+tank directly and through its common mode at the varactor's gates, the tank's own common
+mode, the gate feeds, vb and the vtune source, each through the local Kvco."""
 
 from __future__ import annotations
 
 import dataclasses
+import functools
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -30,7 +37,8 @@ from isstune import blocks as blk
 
 K_BOLTZMANN = 1.380649e-23
 V_LO, V_HI = 0.3, 1.5           # V, tuning range
-V_MID = 0.9                     # V, vtune held by the synthesizer during band select
+V_MID = 0.9                     # V, vtune at which the band-select table is read
+V_CAL = 1.10                    # V, vtune of equal reach up and down in the typical model, 50 mV steps
 OFFSET = 1e6                    # Hz, phase-noise offset
 F_LIMITS = (0.85e9, 2.35e9)     # Hz, where a root is sought; 3 x 2.35 GHz lies in the tank's sweep
 CODES = range(16)
@@ -39,6 +47,61 @@ BANDS = (0, 1)
 
 class ModelError(ValueError):
     """A setting that the model cannot solve."""
+
+
+def dbc(s_f):
+    """L(OFFSET) in dBc/Hz of a one-sided frequency-noise density S_f, Hz^2/Hz; -inf for none."""
+    return 10 * math.log10(s_f / (2 * OFFSET ** 2)) if s_f > 0 else -math.inf
+
+
+def tail_sensitivity(df_di, df_dcm, dcm_di):
+    """df/dI_tail of the tail's two paths added in amplitude with their signs: the current
+    itself, and the tank's common mode that it moves (the varactor's gates follow it)."""
+    return df_di + df_dcm * dcm_di
+
+
+@dataclasses.dataclass(frozen=True)
+class Term:
+    """One path of the phase noise: a source's noise density, the frequency's sensitivity to
+    it (complex when the path turns the phase at OFFSET) and the count of independent,
+    equal sources (the two gate feeds)."""
+
+    source: str
+    density: float          # A/sqrt(Hz) or V/sqrt(Hz), one-sided
+    unit: str               # "A" or "V"
+    sensitivity: complex    # Hz per unit
+    count: int = 1
+
+    @property
+    def s_f(self):
+        return self.count * self.density ** 2 * abs(self.sensitivity) ** 2
+
+    @property
+    def dbc(self):
+        return dbc(self.s_f)
+
+
+@dataclasses.dataclass(frozen=True)
+class NoisePoint:
+    """Every path's term at one setting, with the tail's two paths apart."""
+
+    label: str              # "top" (vtune 0.3 V) or "kvco" (the vtune of largest local Kvco)
+    op: "Operating"
+    kvco: float             # Hz/V, local
+    terms: tuple
+    df_di: float            # Hz/A, the tail's current through the tank at the setting
+    dcm_di: float           # V/A, the tank's common mode against the tail's current
+    i_tail: float           # A
+    cm_to_gate: complex     # gate mean per volt of tank common mode at OFFSET
+
+    @property
+    def total_dbc(self):
+        return dbc(sum(term.s_f for term in self.terms))
+
+
+def worse(points):
+    """The point of the larger total phase noise; the first of equals."""
+    return max(points, key=lambda point: point.total_dbc)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -63,8 +126,9 @@ def _interp_amplitude(values, amplitudes, a):
 class Model:
     """f, A and Q of every setting at the corner of `blocks`."""
 
-    def __init__(self, blocks: blk.Blocks):
+    def __init__(self, blocks: blk.Blocks, states=None):
         self.b = blocks
+        self.states = states    # {band: [(iref scale, A, f)]} -> {band: [(I_tail, Vcm)]}, from the blocks
         self.w_drive = 2 * math.pi * blk.F_DRIVE
 
     # ---- admittances ----
@@ -177,15 +241,118 @@ class Model:
         """Average Kvco over the tuning range, Hz/V (negative)."""
         return (self.f(band, code, trim, V_HI) - self.f(band, code, trim, V_LO)) / (V_HI - V_LO)
 
-    def phase_noise(self, band, trim, noise_density):
-        """Estimate of L(1 MHz) at the top of a band (code 0, vtune 0.3 V), dBc/Hz:
+    def _core(self, band, trim, noise_density, vtune):
+        """(S_i, the solved setting, Rp) of the core's white term at code 0 and vtune."""
+        op = self.solve(band, 0, trim, vtune)
+        rp = 1 / op.g_loss
+        temp = 27.0 if self.b.temp is None else self.b.temp
+        return noise_density + 4 * K_BOLTZMANN * (temp + 273.15) / rp, op, rp
+
+    def phase_noise(self, band, trim, noise_density, vtune=V_LO):
+        """Estimate of L(1 MHz) at code 0 and vtune of a band (its top at 0.3 V), dBc/Hz:
         L = 10 log10(S_i Rp^2 (f0 / (2 Q df))^2 / A^2), with S_i the core's differential
         noise current density at its operating point plus the tank loss's 4 k T / Rp."""
-        top = self.solve(band, 0, trim, V_LO)
-        rp = 1 / top.g_loss
-        temp = 27.0 if self.b.temp is None else self.b.temp
-        s_i = noise_density + 4 * K_BOLTZMANN * (temp + 273.15) / rp
+        s_i, top, rp = self._core(band, trim, noise_density, vtune)
         return 10 * math.log10(s_i * rp ** 2 * (top.f / (2 * top.q * OFFSET)) ** 2 / top.amplitude ** 2), top
+
+    def core_term(self, band, trim, vtune=V_LO):
+        """The core's white term of phase_noise as a Term: S_i through the equivalent
+        sensitivity Rp f0 / (sqrt(2) Q A), which gives the same L."""
+        s_i, op, rp = self._core(band, trim, self.b.noise[band], vtune)
+        return Term("core", math.sqrt(s_i), "A", rp * op.f / (math.sqrt(2) * op.q * op.amplitude)), op
+
+    # ---- every path of the phase noise ----
+    def local_kvco(self, band, code, trim):
+        """(vtunes, f, local Kvco) of a setting on the varactor's vtune grid: Kvco by central
+        differences inside the grid and one-sided at its ends, Hz/V."""
+        v = self.b.vtunes
+        f = np.array([self.f(band, code, trim, x) for x in v])
+        return v, f, np.gradient(f, v, edge_order=1)
+
+    def _paths(self):
+        if self.b.paths is None:
+            raise ModelError("the blocks were simulated without the noise paths")
+        return self.b.paths
+
+    def moved(self, band):
+        """The model with the band's active blocks at iref moved up by TAIL_STEP. The change
+        of Y, taken at the moved deck's amplitudes and frequency, spreads over the grid linear
+        in A as A dY (dI3 as itself) and held beyond its ends; its susceptance scales with f
+        to each drive frequency."""
+        step = self._paths().step[band]
+        grid = self.b.amplitudes
+        index = [int(np.flatnonzero(np.isclose(grid, a))[0]) for a in step.amplitudes]
+        row = list(blk.F_ACTIVE[band]).index(step.f)
+
+        def spread(change, weight):
+            a = step.amplitudes
+            return (np.interp(grid, a, (a ** weight * change).real)
+                    + 1j * np.interp(grid, a, (a ** weight * change).imag)) / grid ** weight
+
+        dy = spread(step.y - self.b.active[band][row, index], 1)
+        dh3 = spread(step.h3 - self.b.active_h3[band][row, index], 0)
+        scale = (np.array(blk.F_ACTIVE[band]) / step.f)[:, None]
+        y = self.b.active[band] + dy.real + 1j * dy.imag * scale
+        h3 = self.b.active_h3[band] + dh3
+        return Model(dataclasses.replace(self.b, active={**self.b.active, band: y},
+                                         active_h3={**self.b.active_h3, band: h3}), self.states)
+
+    def moved_solutions(self, band, trim, vtune):
+        """Code 0 at vtune solved as it is and with iref moved up: two Operating."""
+        return [self.solve(band, 0, trim, vtune), self.moved(band).solve(band, 0, trim, vtune)]
+
+    def noise_point(self, band, trim, vtune, kvco, label, moved, means):
+        """Every path's term at code 0 and vtune, kvco the local Kvco there (Hz/V). moved are
+        the setting solved as it is and with iref moved up, means their (tail current, common
+        mode) from the blocks. A common move of both gates against vtune moves f by -Kvco a
+        volt, one gate's by half of it."""
+        paths = self._paths()
+        core, op = self.core_term(band, trim, vtune)
+        (base, up), ((i_base, cm_base), (i_up, cm_up)) = moved, means
+        if not i_up > i_base:
+            raise ModelError(f"band {band}: the tail's current does not rise with iref ({i_base:.4g}, {i_up:.4g} A)")
+        df_di, dcm_di = (up.f - base.f) / (i_up - i_base), (cm_up - cm_base) / (i_up - i_base)
+        v = paths.vtunes
+
+        def at(values):
+            return complex(np.interp(vtune, v, np.real(values)), np.interp(vtune, v, np.imag(values)))
+
+        cm_to_gate = at(paths.cm_to_gate[band])
+        df_dcm = -kvco * cm_to_gate
+        gate_diff, gate_mean = at(paths.gate_diff[band]).real, at(paths.gate_mean[band]).real
+        # The feeds are independent: v(gp, gn) holds both, and each adds a quarter of its own
+        # to the gates' mean; vb moves both gates together and is the rest of the mean.
+        feed = gate_diff / 2
+        vb = max(gate_mean - gate_diff / 4, 0.0)
+        terms = (core,
+                 Term("tail", math.sqrt(paths.tail[band]), "A", tail_sensitivity(df_di, df_dcm, dcm_di)),
+                 Term("tank_cm", math.sqrt(paths.cm[band]), "V", df_dcm),
+                 Term("gate_feed", math.sqrt(feed), "V", -kvco / 2, count=2),
+                 Term("vb", math.sqrt(vb), "V", -kvco),
+                 Term("vtune", math.sqrt(at(paths.vtune_node[band]).real), "V", kvco))
+        return NoisePoint(label, op, kvco, terms, df_di, dcm_di, i_base, cm_to_gate)
+
+    def total_phase_noise(self, trim):
+        """{band: (the worse L(1 MHz) of every path, its two points)}: each band's top (code
+        0, vtune 0.3 V) and code 0 at the grid vtune of largest local Kvco. The two solutions
+        of each of the four points go to the blocks in one call of self.states."""
+        if self.states is None:
+            raise ModelError("the model has no block simulations of solved states")
+        plan = {}
+        for band in BANDS:
+            v, _, kvco = self.local_kvco(band, 0, trim)
+            k = int(np.argmax(np.abs(kvco)))
+            plan[band] = [(label, vtune, slope, self.moved_solutions(band, trim, vtune)) for label, vtune, slope in
+                          (("top", V_LO, float(np.interp(V_LO, v, kvco))), ("kvco", float(v[k]), float(kvco[k])))]
+        scales = (1.0, 1 + blk.TAIL_STEP)
+        states = {band: [(scale, op.amplitude, op.f) for *_, moved in points for scale, op in zip(scales, moved)]
+                  for band, points in plan.items()}
+        means = self.states(states)
+        found = {}
+        for band, points in plan.items():
+            found[band] = [self.noise_point(band, trim, vtune, slope, label, moved, means[band][2 * n:2 * n + 2])
+                           for n, (label, vtune, slope, moved) in enumerate(points)]
+        return {band: (worse(points).total_dbc, points) for band, points in found.items()}
 
     # ---- the macro's figures at one trim code ----
     def edges(self, trim):
@@ -219,11 +386,13 @@ def write_table(rows, path):
         out.write("\n".join(lines) + "\n")
 
 
-def build(header, netlist, folder, vdd, temp, corner_temp=None, vtunes=blk.VTUNES) -> Model:
+def build(header, netlist, folder, vdd, temp, corner_temp=None, vtunes=blk.VTUNES, paths=False) -> Model:
     """The model of one corner from its own block simulations, run in folder. temp None keeps
     the header's temperature, which corner_temp then names for the noise estimate; vtunes are
-    the varactor's drive points, which bound the settings the model can solve."""
-    blocks = blk.simulate(header, netlist, folder, vdd, temp, vtunes)
+    the varactor's drive points, which bound the settings the model can solve; paths adds the
+    simulations of every noise path."""
+    blocks = blk.simulate(header, netlist, folder, vdd, temp, vtunes, paths)
     if temp is None:
         blocks.temp = corner_temp
-    return Model(blocks)
+    states = functools.partial(blk.simulate_states, header, netlist, Path(folder) / "states", vdd, temp)
+    return Model(blocks, states if paths else None)

@@ -11,7 +11,7 @@
 xl1  tp tn ind_l1
 xl2a tp la ind_l2half
 xl2b lb tn ind_l2half
-xsw  la lb band en vdd vss bandsw
+xsw  la lb band en fs vdd vss bandsw
 * ---- active blocks and tuning ----
 * The tail feeds the varactor's gate bias (ivb) and the band switch's settling pulse (fs).
 xcore tp tn top vss core
