@@ -121,15 +121,15 @@ proc transistor {type name cx w nf source drain gate tie} {
 }
 
 # row resistor hung from the row line; returns its two via heights
-proc resistor {name cx l} {
+proc resistor {name cx l {generator res_high_po_0p35}} {
     global row_top
     set cy [expr {$row_top - $l / 2.0 - 2.73}]
-    device res_high_po_0p35 $name $cx $cy [list l $l]
+    device $generator $name $cx $cy [list l $l]
     list [expr {$cy + $l / 2.0 + 1.8}] [expr {$cy - $l / 2.0 - 1.8}]
 }
 
-proc resistor_ends {name cx l top bottom} {
-    lassign [resistor $name $cx $l] y_top y_bottom
+proc resistor_ends {name cx l top bottom {generator res_high_po_0p35}} {
+    lassign [resistor $name $cx $l $generator] y_top y_bottom
     via1 $cx $y_top
     via1 $cx $y_bottom
     stub upper $top $cx $y_top
@@ -161,11 +161,15 @@ set array_half   61.12
 set switch_pitch 4.98     ;# guard rings shared between neighbours
 set pulldown_y   -25.0
 set pulldown_x   1.53     ;# the two pull-downs share their inner ring
-set row_top      -66.5
+set row_top      -72.5
 
 # channel tracks: upper for sources, drains and resistor tops; lower for gates
-set tracks(upper) {vss -60.0 vdd -61.0 bandb -62.0 gsw_d -63.0 pdg_d -64.0 nx -65.0}
-set tracks(lower) {band -96.5 en -97.5 bandb -98.5 vm -99.5 vlow -100.5 gsw -101.5 pdg -102.5}
+# The mid-pull legs, one a side of the axis, share their heights.
+set tracks(upper) {vss -60.0 vdd -61.0 bandb -62.0 gsw_d -63.0 pdg_d -64.0 nx -65.0
+                   pullb -66.0 pull -67.0 stack1 -68.0 stack2 -69.0
+                   upa -70.0 upb -70.0 downa -71.0 downb -71.0}
+set tracks(lower) {band -102.5 en -103.5 bandb -104.5 vm -105.5 vlow -106.5 gsw -107.5 pdg -108.5
+                   fs -109.5 pullb -110.5 pull -111.5}
 
 # ---- DC blocks Cb1 (la to sa) and Cb2 (lb to sb) ----
 
@@ -281,44 +285,83 @@ foreach s {-1 1} name {R1 R2} {
     via1 $x $y_bottom
     stub lower vm $x $y_bottom
 }
-resistor_ends R3 -10.0 19.1 bandb vm
-resistor_ends R4 -14.0 19.1 vss vm
-stub upper bandb -12.0 -80.0
-stub lower bandb -12.0 -80.0
+resistor_ends R3 -27.0 19.1 bandb vm
+resistor_ends R4 -31.0 19.1 vss vm
+stub upper bandb -29.0 [expr {$row_top - 13.5}]
+stub lower bandb -29.0 [expr {$row_top - 13.5}]
 
 # gate isolation, 10 k and 20 k
-resistor_ends RG -17.0 9.1 gsw_d gsw
-resistor_ends RP 10.0 19.1 pdg_d pdg
+resistor_ends RG -34.0 9.1 gsw_d gsw
+resistor_ends RP 27.0 19.1 pdg_d pdg
 
 # vlow divider; RL1 as three straight pieces in series, 55.3 um in all
-resistor_ends RL2 14.0 2 vss vlow
-set rl1 {RL1a 17.0 18.435 RL1b 20.0 18.435 RL1c 23.0 18.43}
+resistor_ends RL2 31.0 2 vss vlow
+set rl1 {RL1a 34.0 18.435 RL1b 37.0 18.435 RL1c 40.0 18.43}
 foreach {name x l} $rl1 {
     lassign [resistor $name $x $l] top($name) bottom($name)
 }
-via1 17.0 $top(RL1a)
-stub upper vdd 17.0 $top(RL1a)
-rect metal1 16.86 [expr {$bottom(RL1a) - 0.14}] 20.14 [expr {$bottom(RL1a) + 0.14}]
-rect metal1 19.86 [expr {$top(RL1b) - 0.14}] 23.14 [expr {$top(RL1b) + 0.14}]
-via1 23.0 $bottom(RL1c)
-stub lower vlow 23.0 $bottom(RL1c)
+via1 34.0 $top(RL1a)
+stub upper vdd 34.0 $top(RL1a)
+rect metal1 33.86 [expr {$bottom(RL1a) - 0.14}] 37.14 [expr {$bottom(RL1a) + 0.14}]
+rect metal1 36.86 [expr {$top(RL1b) - 0.14}] 40.14 [expr {$top(RL1b) + 0.14}]
+via1 40.0 $bottom(RL1c)
+stub lower vlow 40.0 $bottom(RL1c)
 
 # band -> bandb -> gsw_d
-transistor nfet_01v8 MN2 -21.0 2 2 vss gsw_d bandb 1   ;# W 4: the switch gate's 1.1 pF in a few ns
-transistor pfet_01v8 MP2 -25.0 4 2 vdd gsw_d bandb 1   ;# W 8, as MN2
-transistor nfet_01v8 MN1 -29.0 1 1 vss bandb band 1
-transistor pfet_01v8 MP1 -32.5 2 1 vdd bandb band 1
+transistor nfet_01v8 MN2 -38.0 2 2 vss gsw_d bandb 1   ;# W 4: the switch gate's 1.1 pF in a few ns
+transistor pfet_01v8 MP2 -42.0 4 2 vdd gsw_d bandb 1   ;# W 8, as MN2
+transistor nfet_01v8 MN1 -46.0 1 1 vss bandb band 1
+transistor pfet_01v8 MP1 -49.5 2 1 vdd bandb band 1
 
 # pdg_d = NAND(bandb, en)
-transistor nfet_01v8 MN3 27.0 2 1 nx pdg_d bandb 0
-transistor nfet_01v8 MN4 30.0 2 1 vss nx en 1
-transistor pfet_01v8 MP3 33.5 2 1 vdd pdg_d bandb 1
-transistor pfet_01v8 MP4 37.0 2 1 vdd pdg_d en 1
+transistor nfet_01v8 MN3 44.0 2 1 nx pdg_d bandb 0
+transistor nfet_01v8 MN4 47.0 2 1 vss nx en 1
+transistor pfet_01v8 MP3 50.5 2 1 vdd pdg_d bandb 1
+transistor pfet_01v8 MP4 54.0 2 1 vdd pdg_d en 1
 
 # gate and vlow decoupling MIMs
-mim CG 16 -46.0 upper gsw_d   ;# 0.5 pF with RG
-mim CP 12 46.0 upper pdg_d    ;# 0.3 pF with RP
-mim CL 28 72.0 lower vlow     ;# 1.6 pF holds vlow
+mim CG 16 -63.0 upper gsw_d   ;# 0.5 pF with RG
+mim CP 12 63.0 upper pdg_d    ;# 0.3 pF with RP
+mim CL 28 90.0 lower vlow     ;# 1.6 pF holds vlow
+
+# ---- Fast mid-rail pull ----
+
+# Both legs of a side hang beside R1 or R2, their lower ends joined to the
+# sa/sb bus on met2, so that only a few um of wire load sa and sb. Legs of
+# 1.47 k (W 0.69 / L 1.5) settle sa/sb in 19 ns with Cb.
+foreach s {-1 1} side {a b} k {1 2} {
+    set x_down [expr {$s * 9.5}]
+    set x_up   [expr {$s * 12.6}]
+    foreach name [list RD$k RU$k] x [list $x_down $x_up] net [list down$side up$side] {
+        lassign [resistor $name $x 1.5 res_high_po_0p69] y_top y_bottom
+        via1 $x $y_top
+        via1 $x $y_bottom
+        stub upper $net $x $y_top
+    }
+
+    # bus to the legs' lower ends
+    rect metal2 [expr {$s * 8.34}] [expr {$row_top - 1.3}] [expr {$s * 5.9}] [expr {$row_top - 0.8}]
+    rect metal2 [expr {$s * 8.06}] [expr {$y_bottom - 0.2}] [expr {$s * 8.34}] [expr {$row_top - 0.8}]
+    rect metal2 [expr {$s * 8.06}] [expr {$y_bottom - 0.2}] [expr {$x_up + $s * 0.14}] [expr {$y_bottom + 0.2}]
+
+    # rail switches
+    transistor nfet_01v8 MND$k [expr {$s * 16.8}] 4 2 vss down$side pull 1    ;# W 8: Ron a tenth of the leg
+    transistor pfet_01v8 MPU$k [expr {$s * 20.8}] 8 2 vdd up$side pullb 1     ;# W 16: Ron near MND's
+}
+
+# pullb = NAND(fs, bandb, en), pull = NOT pullb
+transistor pfet_01v8 MP8 -74.5 2 1 vdd pull pullb 1
+transistor pfet_01v8 MP5 -78.0 2 1 vdd pullb fs 1
+transistor pfet_01v8 MP6 -81.5 2 1 vdd pullb bandb 1
+transistor pfet_01v8 MP7 -85.0 2 1 vdd pullb en 1
+transistor nfet_01v8 MN8 -88.5 2 1 vss pull pullb 1
+transistor nfet_01v8 MN5 -91.5 2 1 stack1 pullb fs 0
+transistor nfet_01v8 MN6 -94.5 2 1 stack2 stack1 bandb 0
+transistor nfet_01v8 MN7 -97.5 2 1 vss stack2 en 1
+foreach {net x} {pull -72.5 pullb -86.75} {
+    stub upper $net $x [expr {$row_top - 13.5}]
+    stub lower $net $x [expr {$row_top - 13.5}]
+}
 
 # ---- Tracks and ports ----
 
@@ -341,8 +384,9 @@ pin la metal5 [expr {-$array_x - $array_half}] -5.0 [expr {-$array_x - $array_ha
 pin lb metal5 [expr {$array_x + $array_half - 5.0}] -5.0 [expr {$array_x + $array_half}] 5.0 2
 track_pin lower band 3
 track_pin lower en   4
-track_pin upper vdd  5
-track_pin upper vss  6
+track_pin lower fs   5
+track_pin upper vdd  6
+track_pin upper vss  7
 
 # ---- Output ----
 

@@ -13,8 +13,9 @@ C {devices/iopin.sym} -600 -380 0 0 {name=p1 lab=la}
 C {devices/iopin.sym} -600 -350 0 0 {name=p2 lab=lb}
 C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=band}
 C {devices/ipin.sym} -600 -290 0 0 {name=p4 lab=en}
-C {devices/iopin.sym} -600 -260 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -600 -230 0 0 {name=p6 lab=vss}
+C {devices/ipin.sym} -600 -260 0 0 {name=p5 lab=fs}
+C {devices/iopin.sym} -600 -230 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -600 -200 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 -700 0 0 {name=Cb1_1 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1300 -730 0 0 {name=lCb1_1t sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} -1300 -670 0 0 {name=lCb1_1b sig_type=std_logic lab=sa}
@@ -273,3 +274,90 @@ pull-down |Vgd| or switch |Vgs| passes vdd. RL1/RL2 55.3/2 um, CL 1.6 pF holds i
 Gate isolation: RG 10 k / CG 0.5 pF and RP 20 k / CP 0.3 pF keep the drivers' outputs
 off the ripple that the switch and pull-down gates pick up from sa/sb, so no driver
 output rises above vdd or falls below vss (10 k x 1.1 pF = 11 ns).} -900 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MPU1 L=0.15 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=lmpu1s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=lmpu1g sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} 220 1130 0 0 {name=lmpu1d sig_type=std_logic lab=upa}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=lmpu1b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RU1 W=0.69 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=lru1t sig_type=std_logic lab=upa}
+C {devices/lab_pin.sym} 200 1230 0 0 {name=lru1b sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=lru1w sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=RD1 W=0.69 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1270 0 0 {name=lrd1t sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 200 1330 0 0 {name=lrd1b sig_type=std_logic lab=downa}
+C {devices/lab_pin.sym} 180 1300 0 0 {name=lrd1w sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MND1 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1370 0 0 {name=lmnd1d sig_type=std_logic lab=downa}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=lmnd1g sig_type=std_logic lab=pull}
+C {devices/lab_pin.sym} 220 1430 0 0 {name=lmnd1s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=lmnd1b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=MPU2 L=0.15 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=lmpu2s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=lmpu2g sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=lmpu2d sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 420 1100 0 0 {name=lmpu2b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RU2 W=0.69 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=lru2t sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=lru2b sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=lru2w sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=RD2 W=0.69 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1270 0 0 {name=lrd2t sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 400 1330 0 0 {name=lrd2b sig_type=std_logic lab=downb}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=lrd2w sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MND2 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=lmnd2d sig_type=std_logic lab=downb}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=lmnd2g sig_type=std_logic lab=pull}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=lmnd2s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=lmnd2b sig_type=std_logic lab=vss}
+T {Fast mid-rail pull, on only while fs = 1, band = 0 and en = 1: a divider a side,
+RU 1.47 k (W 0.69 / L 1.5) from vdd and RD from vss, so sa/sb move from vlow to mid-rail
+with 0.75 k x 25 pF = 19 ns, five times over within the shortest fs pulse (100 ns);
+R1/R2 then hold them as before. 0.55 mA a side, for the pulse only.} 500 1080 0 0 0.2 0.2 {}
+T {MPU 16 um (2 fingers) and MND 8 um: Ron about 0.1 k, a tenth of the legs, so the pfet's
+larger and corner-dependent Ron leaves the pulled level within 10 mV of vm at every corner;
+narrower pairs left up to 25 mV. The switches sit at the rails, but 1.5 k is no isolation at
+1.3 GHz: with RU/RD and their wiring they add about 22 fF a side to sa/sb in the low band.
+Off in the high band: gate at vdd and drain at vlow, as the pull-downs.} 500 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1100 0 0 {name=MN5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 1070 0 0 {name=lmn5d sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} -420 1100 0 0 {name=lmn5g sig_type=std_logic lab=fs}
+C {devices/lab_pin.sym} -380 1130 0 0 {name=lmn5s sig_type=std_logic lab=stack1}
+C {devices/lab_pin.sym} -380 1100 0 0 {name=lmn5b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1200 0 0 {name=MN6 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 1170 0 0 {name=lmn6d sig_type=std_logic lab=stack1}
+C {devices/lab_pin.sym} -420 1200 0 0 {name=lmn6g sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} -380 1230 0 0 {name=lmn6s sig_type=std_logic lab=stack2}
+C {devices/lab_pin.sym} -380 1200 0 0 {name=lmn6b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1300 0 0 {name=MN7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 1270 0 0 {name=lmn7d sig_type=std_logic lab=stack2}
+C {devices/lab_pin.sym} -420 1300 0 0 {name=lmn7g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -380 1330 0 0 {name=lmn7s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -380 1300 0 0 {name=lmn7b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -250 1100 0 0 {name=MP5 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -230 1070 0 0 {name=lmp5s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -270 1100 0 0 {name=lmp5g sig_type=std_logic lab=fs}
+C {devices/lab_pin.sym} -230 1130 0 0 {name=lmp5d sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} -230 1100 0 0 {name=lmp5b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -250 1200 0 0 {name=MP6 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -230 1170 0 0 {name=lmp6s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -270 1200 0 0 {name=lmp6g sig_type=std_logic lab=bandb}
+C {devices/lab_pin.sym} -230 1230 0 0 {name=lmp6d sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} -230 1200 0 0 {name=lmp6b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -250 1300 0 0 {name=MP7 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -230 1270 0 0 {name=lmp7s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -270 1300 0 0 {name=lmp7g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -230 1330 0 0 {name=lmp7d sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} -230 1300 0 0 {name=lmp7b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1100 0 0 {name=MP8 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -80 1070 0 0 {name=lmp8s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -120 1100 0 0 {name=lmp8g sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} -80 1130 0 0 {name=lmp8d sig_type=std_logic lab=pull}
+C {devices/lab_pin.sym} -80 1100 0 0 {name=lmp8b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1200 0 0 {name=MN8 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -80 1170 0 0 {name=lmn8d sig_type=std_logic lab=pull}
+C {devices/lab_pin.sym} -120 1200 0 0 {name=lmn8g sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} -80 1230 0 0 {name=lmn8s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -80 1200 0 0 {name=lmn8b sig_type=std_logic lab=vss}
+T {pullb = NAND(fs, bandb, en) drives the MPUs, pull = NOT pullb the MNDs: with band = 1
+or en = 0 the mid pull is off and the pull-downs rule alone.} -600 1400 0 0 0.2 0.2 {}

@@ -17,16 +17,18 @@ vcm cm 0 0.7
 * ---- on: band = 1, en = 1 ----
 rband_on hi band_on 1k
 ren_on hi en_on 1k
+rfs_on 0 fs_on 1k
 vpa_on la_on cm dc 0 ac 0.5
 vpb_on lb_on cm dc 0 ac -0.5
-xon la_on lb_on band_on en_on vdd 0 bandsw
+xon la_on lb_on band_on en_on fs_on vdd 0 bandsw
 
 * ---- off: band = 0, en = 1 ----
 rband_off 0 band_off 1k
 ren_off hi en_off 1k
+rfs_off 0 fs_off 1k
 vpa_off la_off cm dc 0 ac 0.5
 vpb_off lb_off cm dc 0 ac -0.5
-xoff la_off lb_off band_off en_off vdd 0 bandsw
+xoff la_off lb_off band_off en_off fs_off vdd 0 bandsw
 
 * ---- enable transient, band = 0 ----
 * en rises at 10 ns as the la / lb common mode ramps to 0.7 V, under a 0.5 V
@@ -34,12 +36,13 @@ xoff la_off lb_off band_off en_off vdd 0 bandsw
 rband_tr 0 band_tr 1k
 ven_tr en_src 0 pulse(0 {vsup} 10n 50p 50p 1 2)
 ren_tr en_src en_tr 1k
+rfs_tr 0 fs_tr 1k
 vcm_tr cm_tr 0 pwl(0 0 10n 0 12n 0.7)
 vsa_tr sa_tr cm_tr dc 0 sin(0 0.5 1.1e9 10n)
 vsb_tr sb_tr cm_tr dc 0 sin(0 -0.5 1.1e9 10n)
 rla_tr sa_tr la_tr 1
 rlb_tr sb_tr lb_tr 1
-xtr la_tr lb_tr band_tr en_tr vdd 0 bandsw
+xtr la_tr lb_tr band_tr en_tr fs_tr vdd 0 bandsw
 
 * ---- measurements ----
 .control
