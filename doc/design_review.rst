@@ -5,7 +5,10 @@ The block budgets were reviewed before circuit work by reviewers who had no part
 and who had only the requirements and the budgets; they worked concrete cases through them
 by hand arithmetic, and each fault below came with a failing case. A second round of cases,
 also found by reading, follows as R2-1 to R2-3, and a third, on the corners, the layout and
-the logic's interfaces, as DR-11 to DR-16. The
+the logic's interfaces, as DR-11 to DR-16. A review of the whole first macro's netlists
+and waveforms found DR-17 to DR-20 (DR-21 to DR-24 concern the band select, trim and model
+and are not yet built), and a review of the plan to repair them, by reading and by short
+decks of the tail and the varactor alone, found DR-25 to DR-29. The
 table gives the failing case, its severity, the fix (or why there is none), and the test
 or run of this project that covers it; "pending" names the open item in signoff/pending.
 
@@ -180,3 +183,90 @@ or run of this project that covers it; "pending" names the open item in signoff/
        done and an error flag.
      - logic bench: en dropped during a count window, then a new start; a search with
        div_clk stopped, which must end with done and error within the timeout.
+   * - DR-17
+     - High band code 0, vtune 0.3 V, tt: the tail's output current noise at 1 MHz is
+       1.30 nA/rtHz, 98% of it from the unfiltered reference chain; the tank turns it into
+       frequency (about -60 MHz per ln I), about -98 dBc/Hz, while the specification's
+       estimate prints -123 dBc/Hz.
+     - serious
+     - The legs' gate line filtered (150 kOhm, 20.4 pF of MIM to vdd), bypassed by a
+       one-shot for about 130 ns after each edge of en and band: 0.103 nA/rtHz at tt. The
+       model prints the estimate of every path beside the specification's: the core, the
+       tail (directly and through the tank's common mode, added in amplitude), the tank's
+       common mode, the gate feeds, vb and the vtune source, at each band's top and at its
+       vtune of largest local Kvco.
+     - tail_noise_na (project row tail_noise at tt, tail_noise_corners printed at every
+       corner); the planted fault with the filter's MIM at a hundredth; model
+       pn_low_total_dbc and pn_high_total_dbc (project rows, every corner); the model's
+       df/dI_tail held once to the tune deck at iref +-5% (datasheet).
+   * - DR-18
+     - The varactor's gate bias (100 kOhm with 10.5 pF, 1.05 us) stores the tank's common
+       mode: after enable low band code 15 runs 37 MHz off for microseconds, and after band
+       0 -> 1 the frequency still falls 4.2 MHz from 150 to 680 ns.
+     - serious
+     - The plan's fast-settle switch was built and measured, then replaced by the review's
+       other fix, a short feed: at full swing each gate carries about 2 uA of gate current,
+       so any large feed sets an offset that follows the amplitude (75 mV and a 26 MHz drift
+       after the switch opened, with 35 kOhm). Each gate is fed through 1.47 kOhm from a node
+       held at RF ground and tied to vb (about 30 ns, 5 mV); vb comes from the tail's
+       50 uA in 600 Ohm with a MIM; the n-well through 10.9 kOhm with a MIM. The band
+       switch's and the capacitor array's off-state bias were found slow as well and made
+       fast (design failures).
+     - varactor_settle gate_settle_mv (project row, tt and ss_cold: common-mode steps and a
+       swing step); bandswitch settle_ns (project row band_settle, tt and ss_cold); the
+       planted fault with the gate feed 100 times too long.
+   * - DR-19
+     - Band 0 -> 1 at tt: leg B's gate switch shares its 4 pF with leg A's gate line, the
+       tail current falls from 4.8 to 0.7 mA and the oscillation stops for 15 to 20 ns.
+     - serious
+     - Leg B's gate always on the filtered line, leg B switched by a PMOS in its drain,
+       joining at a band rise at once and after enable once en_late has risen; the MSB
+       switched in two gate groups.
+     - bandswitch amp_ratio_min (project row band_step_amplitude, tt and ss_cold);
+       pending where it misses.
+   * - DR-20
+     - The varactor's C-V edge sits near 1.13 to 1.19 V: local Kvco 15 to 329 MHz/V within
+       high band code 0, reach from 0.9 V 49.5 MHz up and 175 MHz down, supply pushing 60 to
+       80 MHz/V through vb = vdd/18 and the well at vdd.
+     - moderate
+     - vb from iref (about 30 mV), the well filtered; V_cal, the vtune of equal reach in the
+       typical model, is 1.10 V (its median over the 32 settings). Moving the band-select
+       search to V_cal is open (pending bandsel_vcal).
+     - sweep kvco_local_ratio, reach_ratio, pushing_mhz_per_v at low band code 15 and high
+       band code 0 (quoted); model v_equal_reach_v at every corner.
+   * - DR-25
+     - 150 kOhm and 10 pF, leg B switched in its drain: the gate line jumps 10 mV at a band
+       edge and the tail current is still 5 to 7% off 1 us later.
+     - serious
+     - The one-shot fires on every edge of en and band and shorts the filter resistor for
+       about 130 ns; leg B is switched in its drain.
+     - tail_noise tail_settle_pct (project row tail_settle, tt and ss_cold): the current
+       1 us after each band edge against that state's operating point.
+   * - DR-26
+     - 150 kOhm and 10 pF miss the noise budget (0.175 nA/rtHz), and a larger filter slows
+       the enable.
+     - serious
+     - 20.4 pF with 150 kOhm; a boost pre-mirror leg of 1.0 mA with its own diode while the
+       one-shot's first half lasts.
+     - tail_noise at tt (0.103 nA/rtHz); startup t90_ns at every corner.
+   * - DR-27
+     - No single reach weight serves every corner; with vb >= 0 the C-V edge cannot come
+       below about 1.13 V.
+     - serious
+     - vb near 0 V (about 30 mV) and V_cal chosen at 1.10 V; the weight ranges, the search
+       at V_cal and the tables of the extreme corners are not built yet.
+     - pending (bandsel_vcal).
+   * - DR-28
+     - Listing the drawn assembly in place of the leaves breaks the faults and the model.
+     - serious
+     - Not built yet: no drawn assembly exists, and the macro lists leaves only.
+     - the configuration's cell list.
+   * - DR-29
+     - Settling runs of five 1.9 us time constants and pushing at every setting would take
+       CI past 30 minutes.
+     - serious
+     - Slow relaxations are read in decks without the tank (tail alone, varactor alone);
+       the whole-macro step runs end 1 us after each step and run as five one-thread ngspice
+       processes; pushing at two codes.
+     - .ci/run wall time and CPU count in the README.
+

@@ -34,6 +34,10 @@ TUNE_COLUMNS = ("band", "code", "trim", "vtune_v", "f_mhz")
 NOISE_COLUMNS = ("band", "f0_hz", "amplitude_v", "q", "rp_ohm", "core_noise_a2_per_hz", "pn_1mhz_dbc")
 CORNER_KELVIN = {"tt": 300.15, "ss_cold": 233.15, "ss_hot": 358.15, "ff_cold": 233.15, "ff_hot": 358.15}
 STARTUP_CORNER = "ss_cold"
+STEP_CORNER = "tt"
+STEP_CASES = (("band_up", "band 0 to 1", "tab:red"), ("band_down", "band 1 to 0", "tab:blue"))
+STEP_COLUMNS = ("case", "quantity", "t_ns", "value")
+STEP_T_NS = 100.0                                            # the band step in the bench's deck
 STARTUP_RUNS = (("lb", "low band, vtune 0.9 V"),
                 ("lbl", "low band, vtune 1.5 V"),
                 ("hbl", "high band, vtune 1.5 V"))
@@ -233,6 +237,39 @@ def read_startup(path):
     return times - startup_post.T_EN, peaks, final, t90 - startup_post.T_EN
 
 
+def read_band_steps(path):
+    """{case: {"f_mhz": (t_ns, values), "peak_v": (t_ns, values)}} of the band-switching
+    bench's per-cycle record, for the cases in STEP_CASES."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such file")
+    lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
+    if not lines or [c.strip() for c in lines[0].split(",")] != list(STEP_COLUMNS):
+        raise DataError(f"{path}: expected the header {','.join(STEP_COLUMNS)}")
+    found = {}
+    for lineno, line in enumerate(lines[1:], start=2):
+        fields = [f.strip() for f in line.split(",")]
+        if len(fields) != len(STEP_COLUMNS):
+            raise DataError(f"{path}:{lineno}: {len(fields)} fields, the header has {len(STEP_COLUMNS)}")
+        case, quantity, t_text, value_text = fields
+        if quantity not in ("f_mhz", "peak_v"):
+            raise DataError(f"{path}:{lineno}: unknown quantity {quantity!r}")
+        try:
+            t, value = float(t_text), float(value_text)
+        except ValueError:
+            raise DataError(f"{path}:{lineno}: a time or value is not a number") from None
+        if not (math.isfinite(t) and math.isfinite(value)):
+            raise DataError(f"{path}:{lineno}: a time or value is not finite")
+        found.setdefault(case, {"f_mhz": ([], []), "peak_v": ([], [])})[quantity][0].append(t)
+        found[case][quantity][1].append(value)
+    missing = [case for case, _, _ in STEP_CASES
+               if case not in found or not all(found[case][q][0] for q in ("f_mhz", "peak_v"))]
+    if missing:
+        raise DataError(f"{path}: no record of {', '.join(missing)}")
+    return {case: {q: tuple(np.array(x) for x in pair) for q, pair in found[case].items()}
+            for case, _, _ in STEP_CASES}
+
+
 # ---- figures ----
 
 
@@ -321,6 +358,26 @@ def plot_startup(runs, label):
     return fig
 
 
+def plot_band_steps(steps, label):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
+    for case, name, colour in STEP_CASES:
+        t, f = steps[case]["f_mhz"]
+        top.plot(t - STEP_T_NS, f, lw=0.9, color=colour, label=name)
+        t, peak = steps[case]["peak_v"]
+        bottom.plot(t - STEP_T_NS, peak, lw=0.9, color=colour, label=name)
+    top.set_ylabel("cycle frequency (MHz)")
+    bottom.set_ylabel("cycle peak (V)")
+    bottom.set_xlabel("time after the band step (ns)")
+    bottom.set_ylim(bottom=0)
+    top.set_title(f"Band steps at {STEP_CORNER}: high band code 0 and low band code 0, vtune 0.9 V",
+                  fontsize=9)
+    top.legend(fontsize=7, loc="center right", framealpha=0.9)
+    top.grid(alpha=0.3)
+    finish(fig, bottom, f"bandswitch bench at {STEP_CORNER}, {TRANSISTOR_SOURCE}; "
+                        "per cycle of v(tp) - v(tn)", label)
+    return fig
+
+
 def plot_phase_noise(corners, label):
     fig, ax = new_figure()
     colours = dict(zip(CORNER_KELVIN, ("black", "tab:blue", "tab:orange", "tab:cyan", "tab:red")))
@@ -366,12 +423,14 @@ def main(argv):
         startup = {tag: read_startup(spec / "startup" / STARTUP_CORNER / f"startup_{tag}.txt")
                    for tag, _ in STARTUP_RUNS}
         noise = read_noise_corners(spec)
+        steps = read_band_steps(spec / "bandswitch" / STEP_CORNER / "bandswitch_cycles.csv")
         # every figure drawn before any file is written
         figures = {
             "f_vtune.png": plot_f_vtune(table, trim, points, label),
             "kvco_code.png": plot_kvco(model_kvco, tune_kvco, trim, label),
             f"startup_{STARTUP_CORNER}.png": plot_startup(startup, label),
             "phase_noise.png": plot_phase_noise(noise, label),
+            f"band_step_{STEP_CORNER}.png": plot_band_steps(steps, label),
         }
     except (DataError, measure.MeasureError) as failure:
         sys.exit(f"plot_datasheet: {failure}")

@@ -61,3 +61,23 @@ def test_empty_run_folder_stops_without_plots(tmp_path):
     assert run.returncode != 0
     assert "model_table_full.csv: no such file" in run.stderr
     assert not out.exists()
+
+
+# ---- band steps ----
+def test_band_steps_read_back():
+    steps = pd.read_band_steps(CASES / "plot_band_steps_good.csv")
+    t, f = steps["band_up"]["f_mhz"]
+    assert list(t) == [101.0, 102.0] and list(f) == [1400.0, 1890.0]
+    assert list(steps["band_down"]["peak_v"][1]) == [0.60, 0.95]
+
+
+def test_band_steps_without_a_case_fail():
+    with pytest.raises(pd.DataError, match="no record of band_down"):
+        pd.read_band_steps(CASES / "plot_band_steps_no_down.csv")
+
+
+def test_band_steps_garbled_value_fails(tmp_path):
+    path = tmp_path / "cycles.csv"
+    path.write_text((CASES / "plot_band_steps_good.csv").read_text().replace("1890.0", "18x0"))
+    with pytest.raises(pd.DataError, match=r"cycles\.csv:3: a time or value is not a number"):
+        pd.read_band_steps(path)

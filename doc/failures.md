@@ -255,3 +255,84 @@ final run, whose figures the README reports with its commit.
 - **Still open:** Ron times off capacitance sets both the step's spread and the array's loss, and
   no switch width holds the window and 0.6 V of swing at ff_caphi_lv together. The array keeps
   its 94 um switches; best figure 0.1661 pF at ff_caphi_lv.
+
+## Oscillation stopped at every low-to-high band step
+- **Failed:** the first run of the enable, band and MSB step bench (bandswitch, tt, on the first
+  tail) gave amp_ratio_band_up = 0.0007: the differential swing fell to zero about 10 ns after
+  band rose and the oscillator restarted from noise (scratch `signoff sim` at commit 5c53214's
+  parent with the new bench).
+- **Cause:** leg B's gate switch shared its 4 pF, held at vdd while off, with the legs' gate
+  line, which rose 0.5 V and nearly cut the tail off.
+- **Fix:** the tail of this release: leg B's gate always on the filtered gate line and leg B
+  switched by a PMOS in its drain (the next entry).
+
+## Tail gate-line filter, one-shot and leg B switching
+- **Failed:** several cuts of the filtered tail, each run with the tail-alone deck
+  (tail_noise) and the start-up bench in a scratch copy of the tree:
+  1. The filter's bypass closed only at enable: the tail reached 90% 86 ns after en, the diodes
+     on pg taking most of the boost current. A 30 um switch across the filter resistor while
+     the boost lasts gave 51 ns.
+  2. One timer with two inverter thresholds left only 18 to 26 ns between the end of the boost
+     and the opening of the bypass: the tail current was 0.63% (tt) and 1.5% (ss_cold) off 1 us
+     after a band edge. Two timers in series give at most 0.13%.
+  3. Resistor-timed pulses spread from 84 to 160 ns over the corners; timers charged by a copy
+     of iref give 110 to 152 ns.
+  4. The boost diode's switch opening before the boost leg's let pg fall and the legs overshoot
+     23% at ss_cold; driven one inverter later, 6%.
+  5. Leg B's drain switch driven by band alone let the gate line's fall pull leg B's drain to
+     -0.1 V at enable (2.09 V across leg B at ff_hot); it now waits for en_late.
+  6. The boost leg's drain held at vdd while en was low rode 23 mV above a 1.98 V supply at
+     enable (start-up bench, ff_cold); the boost switch now closes only while en is high and the
+     drain is held at vss while en is low (1.996 V from another node, as before).
+  7. Leg B held off until the boost ended (about 65 ns after a band edge) let the high band run
+     on leg A alone: amp_ratio_band_up 0.105 at tt (bandswitch, extracted blocks). Leg B now
+     joins at a band rise at once: 0.365.
+- **Cause:** the gate line's filter (150 kOhm, 20.4 pF, about 3 us) must be bypassed for every
+  edge, and the bypass, the boost and leg B's switching must follow each other in a fixed order.
+- **Fix:** as listed; the tail's noise at 1 MHz is 0.103 nA/rtHz at tt.
+
+## Amplitude through an MSB step
+- **Failed:** amp_ratio_msb_up 0.43 and amp_ratio_msb_down 0.46 at tt (bandswitch, extracted
+  blocks, first tail); with the gate isolation resistor at 2 kOhm instead of 20 kOhm, 0.39, and
+  with the bias resistors at 20 kOhm instead of 200 kOhm, 0.38 (schematic array, scratch runs).
+- **Cause:** the MSB's eight switches pass through their lossy region together: near a
+  resistance of 1/(w C) the MSB presents up to 6.8 mS across the tank, about the tank's own loss,
+  and the current-limited swing follows within a few ns.
+- **Fix:** the MSB in two gate groups, the second behind 100 kOhm (about 80 ns): 0.68 at tt and
+  0.66 at ss_cold. Per-unit graded gate resistors gave 0.59 (24 um steps) and 0.68 (48 um
+  steps, 1.3 mm of resistor) on the schematic.
+
+## Varactor gates drifting after the settling pulse
+- **Failed:** the first redesigned varactor held each gate at vb through a switch for about
+  150 ns after an edge and then through 35 kOhm; whole-macro band steps at tt showed the gates'
+  average sliding from 25 mV to -48 mV after the pulse and the frequency falling 26 MHz over
+  0.8 us (a probe of the bandswitch deck). With the switch held on, the gates stayed within 5 mV
+  of vb, but the n-well, fed through 100 kOhm, sagged from 1.80 to 1.68 V and moved the frequency
+  9 MHz.
+- **Cause:** at full swing each gate carries about 2 uA of gate current, and the n-well about
+  1.2 uA; through a large feed these set an offset that follows the amplitude and relaxes with
+  the feed's time constant after every step.
+- **Fix:** a gate feed of 1.47 kOhm to a node held at RF ground and tied to vb (2.1 kOhm in all,
+  about 30 ns, 5 mV of offset) and the well fed through 10.9 kOhm (about 45 ns). The switch and
+  its pulse were removed. At 1 MHz the short feed adds less noise (4.9 nV/rtHz a gate) than the
+  35 kOhm feed would (about 9 nV/rtHz).
+
+## Band switch's off-state bias
+- **Failed:** after band 1 -> 0 the band switch's nodes moved from vlow to mid-rail through
+  20 kOhm while charging the two 25 pF DC blocks: 0.04 V at 150 ns, 0.52 V at 1.08 us, and the
+  low band's frequency still rising at the end of the run (a probe of the bandswitch deck, tt).
+- **Cause:** a time constant of about 0.9 us, set by the off-state bias resistors and the DC
+  blocks.
+- **Fix:** while the tail's settling pulse (fs) is high, band is low and en is high, each node
+  is pulled to mid-rail through its own switched 1.47 kOhm divider (about 19 ns): settle_band_down
+  168 ns at tt. The pull adds about 22 fF to each switch node.
+
+## Model of the tail's frequency path
+- **Failed:** the tail current's path into the frequency through the tank's common mode, read by
+  interpolating the common mode over drive amplitude, came out with the wrong sign (-3.6 or
+  +24.5 V/A against +44 V/A), because the common mode bends sharply near the operating swing.
+- **Fix:** the common mode and the tail current are read from a short deck run at the two
+  solved states (iref as is and 5% up).
+- **Still open:** the model's df/dI_tail at the high band's top is -8.46 MHz/mA against
+  -12.28 MHz/mA on transistors (tune deck at iref 47.5, 50 and 52.5 uA, tt, a scratch run), so the
+  tail term is about 3 dB optimistic; the cause has not been found.
