@@ -248,7 +248,8 @@ proc rise {base x y net} {
 }
 
 # device row: kind, name, finger width, fingers, gate, even strips, odd strips, body;
-# inverter 2/1 um, final stage 4/2 um a finger, bias selector 1 um
+# inverter 2/1 um, final stage 4/2 um a finger, bias selector 2 um to vlow and 4 um a finger
+# to vmid (low threshold: its source sits at mid-rail)
 proc driver {bit stage base} {
     set x -58.0
     set rows [list \
@@ -256,11 +257,15 @@ proc driver {bit stage base} {
         pfet MP2 4 $stage bkb vdd drv vdd \
         nfet MN1 1 1 pin vss bkb vss \
         nfet MN2 2 $stage bkb vss drv vss \
-        nfet MNP 1 1 drv vlow bias vss \
-        nfet MNM 1 1 bkb vmid bias vss]
+        nfet MNP 2 1 drv vlow bias vss \
+        nfet_lvt MNM 4 $stage bkb vmid bias vss]
     foreach {kind name w nf gate even odd body} $rows {
-        device ${kind}_01v8 ${name}$bit $x $base {} w $w nf $nf l 0.15
-        lassign [fet_frame $x $base $w $nf $kind] gate_x gate_y body_x body_y strip_y
+        set model [string map {_lvt _01v8_lvt} $kind]
+        if {$model eq $kind} {
+            set model ${kind}_01v8
+        }
+        device $model ${name}$bit $x $base {} w $w nf $nf l 0.15
+        lassign [fet_frame $x $base $w $nf [string map {_lvt ""} $kind]] gate_x gate_y body_x body_y strip_y
         rise $base $gate_x $gate_y $gate
         rise $base $body_x $body_y $body
         for {set i 0} {$i <= $nf} {incr i} {
@@ -370,9 +375,9 @@ rect m5 0 -7.0 [expr {$strip + 8.9}] -1.0
 
 # drivers, two to an array row so that their tracks miss the channels; past the
 # drivers, vss, gate and bias drop to metal2 under the Cd column to reach the spines
-set track_end  -35.0
+set track_end  -33.0
 set turn_x     -30.5
-set rg_x       -33.5
+set rg_x       -32.0
 set rg_fold    11.56   ;# 20 kOhm gate isolation: two folds lose 4.03 um, L 19.09 as extracted
 set cd_x       -28.8
 set cd_side    16.0    ;# 0.52 pF on each driver output
@@ -461,29 +466,40 @@ rect m2 [expr {$vss_spine - 0.2}] 4.8 [expr {$vss_spine + 0.2}] 5.2
 via via1 $vss_spine 5.0
 via via2 $vss_spine 5.0
 
-# mid-rail divider, bottom up: Rl to vss, Rm2 to vmid, Rm1 to vdd; straight resistors come with their metal1
-set rm_x -66.5
-device res_high_po_0p35 Rl  $rm_x 13.0 {} l 3.05 guard 0    ;# 4 kOhm: vlow at vdd/20
-device res_high_po_0p35 Rm2 $rm_x 21.5 {} l 35.1 guard 0    ;# 36 kOhm: vmid at vdd/2
-device res_high_po_0p35 Rm1 $rm_x 62.2 {} l 39.15 guard 0   ;# 40 kOhm, 22 uA
-set pad_x [expr {$rm_x + 0.175}]
-rect m1 [expr {$pad_x - 0.17}] 4.8 [expr {$pad_x + 0.17}] 14.2
+# mid-rail divider, bottom up: Rl to vss, Rm2 to vmid, Rm1 to vdd, 2.85 um wide with their
+# metal1 heads, each 0.06 to 2.1 um in from its end of the device
+set rm_x  -66.5
+set rm_w  2.85
+set rl_y  13.0
+set rm2_y 21.5
+set rm1_y 51.0
+set rl_l  1.41     ;# 0.3 kOhm: vlow at vdd/20
+set rm2_l 22.96    ;# 2.7 kOhm: vmid at vdd/2
+set rm1_l 25.65    ;# 3 kOhm, 0.3 mA
+device res_high_po_2p85 Rl  $rm_x $rl_y  {} l $rl_l  guard 0
+device res_high_po_2p85 Rm2 $rm_x $rm2_y {} l $rm2_l guard 0
+device res_high_po_2p85 Rm1 $rm_x $rm1_y {} l $rm1_l guard 0
+set pad_x [expr {$rm_x + $rm_w / 2}]
+rect m1 [expr {$pad_x - 0.17}] 4.8 [expr {$pad_x + 0.17}] [expr {$rl_y + 1.0}]
 rect m2 [expr {$pad_x - 0.2}] 4.8 [expr {$pad_x + 0.2}] 5.2
 via via1 $pad_x 5.0
 via via2 $pad_x 5.0
 
 # vlow across to its vertical on metal3, under the first driver's tracks
-rect m1 [expr {$pad_x - 0.17}] 18.2 [expr {$pad_x + 0.17}] 23.0
+rect m1 [expr {$pad_x - 0.17}] [expr {$rl_y + $rl_l + 3.1}] [expr {$pad_x + 0.17}] [expr {$rm2_y + 1.0}]
 via via1 $pad_x 19.0
 via via2 $pad_x 19.0
 rect m3 [expr {$pad_x - 0.17}] 18.8 -60.4 19.2
 via via2 -60.6 19.0
 
-rect m1 [expr {$pad_x - 0.17}] 59.0 [expr {$pad_x + 0.17}] 63.5
-via via1 $pad_x 61.3
-rect m2 $pad_x 61.1 -62.8 61.5
-via via1 $pad_x 104.4
-rect m2 [expr {$pad_x - 0.2}] 104.2 [expr {$pad_x + 0.2}] 150.0
+# vmid across to its vertical, vdd up to the supply line
+set vmid_y [expr {($rm2_y + $rm2_l + 4.16 + $rm1_y) / 2}]
+rect m1 [expr {$pad_x - 0.17}] [expr {$rm2_y + $rm2_l + 3.1}] [expr {$pad_x + 0.17}] [expr {$rm1_y + 1.0}]
+via via1 $pad_x $vmid_y
+rect m2 $pad_x [expr {$vmid_y - 0.2}] -62.8 [expr {$vmid_y + 0.2}]
+set vdd_y [expr {$rm1_y + $rm1_l + 3.1}]
+via via1 $pad_x $vdd_y
+rect m2 [expr {$pad_x - 0.2}] [expr {$vdd_y - 0.2}] [expr {$pad_x + 0.2}] 150.0
 rect m2 [expr {$pad_x - 0.2}] 149.6 -61.6 150.0
 
 # mid-rail MIM: four equal MIMs in a column, plates right, bottom plates on the vss link

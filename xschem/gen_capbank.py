@@ -16,9 +16,10 @@ TRIM_SW_W, TRIM_SW_NF = 80, 8
 # equal floating MIMs between tp and tn.
 CFIX_DIFF_PF = 0.20
 R_BIAS_L = 199.6           # res_high_po 0.35 um wide: about 200 kOhm
-R_MID_L = 39.15            # about 40 kOhm
-R_MID_LOW_L = 35.1         # vmid to vlow, about 36 kOhm
-R_LOW_L = 3.05             # vlow to vss, about 4 kOhm: vlow = vdd/20
+R_DIV_W = 2.85             # divider width: 0.1 mA/um at 300 uA
+R_MID_L = 25.65            # vdd to vmid, about 3 kOhm
+R_MID_LOW_L = 22.96        # vmid to vlow, about 2.7 kOhm
+R_LOW_L = 1.41             # vlow to vss, about 0.3 kOhm: vlow = vdd/20
 R_GATE_L = 19.1            # gate isolation, about 20 kOhm
 R_DELAY_L = 96             # MSB group B behind group A, about 100 kOhm
 GATE_DECAP_UM = 16         # 0.52 pF MIM on each driver output
@@ -61,9 +62,9 @@ def text(x, y, s, size=0.2):
     emit(f'T {{{s}}} {x} {y} 0 0 {size} {size} {{}}')
 
 
-def nfet(name, x, y, d, g, s, w, nf=1, l=0.15):
-    emit(f'C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf={nf} mult=1 '
-         f'model=nfet_01v8 spiceprefix=X {FET_AREA}}}')
+def nfet(name, x, y, d, g, s, w, nf=1, l=0.15, model='nfet_01v8'):
+    emit(f'C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf={nf} mult=1 '
+         f'model={model} spiceprefix=X {FET_AREA}}}')
     lab(x + 20, y - 30, d)
     lab(x - 20, y, g)
     lab(x + 20, y + 30, s)
@@ -122,15 +123,16 @@ for i, p in enumerate(PORTS):
     emit(f'C {{devices/{kind}.sym}} -600 {-700 + 30 * i} 0 0 {{name=p{i + 1} lab={p}}}')
 
 # ---- shared mid-rail for the off-state bias ----
-res('Rm1', -300, -650, 'vdd', 'vmid', R_MID_L)
-res('Rm2', -300, -550, 'vmid', 'vlow', R_MID_LOW_L)
-res('Rl', -300, -450, 'vlow', 'vss', R_LOW_L)
+res('Rm1', -300, -650, 'vdd', 'vmid', R_MID_L, R_DIV_W)
+res('Rm2', -300, -550, 'vmid', 'vlow', R_MID_LOW_L, R_DIV_W)
+res('Rl', -300, -450, 'vlow', 'vss', R_LOW_L, R_DIV_W)
 for i in range(VMID_DECAP_COUNT):
     mim(f'Cmid{i + 1}', -200 + 60 * i, -600, 'vmid', 'vss', VMID_DECAP_UM)
-text(-160, -660, f'vmid = vdd/2 from {R_MID_L} um of res_high_po above it and {R_MID_LOW_L} + {R_LOW_L} um below (40 kOhm a side, 22 uA),\n'
-     f'held by {VMID_DECAP_COUNT} x {VMID_DECAP_UM} um MIMs ({VMID_DECAP_COUNT * mim_pf(VMID_DECAP_UM):.2f} pF) so that switching the MSB off does not\n'
-     'pull it down: the off switches sit at mid-rail, no junction forward-biases\n'
+text(-160, -660, f'vmid = vdd/2 from {R_MID_L} um of res_high_po {R_DIV_W} above it and {R_MID_LOW_L} + {R_LOW_L} um below (3 kOhm a side, 0.3 mA),\n'
+     f'with {VMID_DECAP_COUNT} x {VMID_DECAP_UM} um MIMs ({VMID_DECAP_COUNT * mim_pf(VMID_DECAP_UM):.2f} pF). The off switches sit at mid-rail, so no junction forward-biases\n'
      'on a 0.7 V peak swing and |Vgd| stays under 1.98 V at ff_cold.\n'
+     'vmid takes the charge of all 44 switch nodes (17.6 pF behind 200 kOhm each) at an en or MSB step: at 40 kOhm a side\n'
+     'it settled with 430 ns. 3 kOhm a side (1.5 kOhm source) adds 26 ns to the nodes\' own 80 ns: every node is within 3 mV 0.75 us after a step at ss_cold.\n'
      f'Rm2 is split at vlow = vdd/20 ({R_MID_LOW_L} + {R_LOW_L} um), the on-state level: the switch nodes carry\n'
      'the tank\'s second-harmonic common mode (about 45 mV peak at ff), and sitting 0.1 V up keeps its\n'
      'troughs above ground, so no on switch sees |Vgs| above vdd.')
@@ -156,8 +158,12 @@ for bi, (pin, n, kind) in enumerate(BITS):
     res(f'Rg{pin}', -280, y + 160, dk, gk, R_GATE_L)
     mim(f'Cd{pin}', -220, y + 160, dk, 'vss', GATE_DECAP_UM)
     # bias line: vlow through MNP when on, vmid through MNM when off
-    nfet(f'MNP{pin}', -200, y + 60, vbk, dk, 'vlow', 1)   # driver side: the gate line bootstraps at enable
-    nfet(f'MNM{pin}', -200, y - 60, 'vmid', bkb, vbk, 1)
+    stage = max(1, n // 2)
+    nfet(f'MNP{pin}', -200, y + 60, vbk, dk, 'vlow', 2)   # driver side: the gate line bootstraps at enable
+    nfet(f'MNM{pin}', -200, y - 60, 'vmid', bkb, vbk, 4 * stage, stage, model='nfet_01v8_lvt')
+    text(-120, y - 100, f'MNM: lvt, {stage} x 4 um, about {3.4 / stage:.1f} kOhm at ss_cold, so its\n'
+         f'{2 * n} nodes see {2 * n * 3.4 / stage:.0f} kOhm more than their 200 kOhm.\n'
+         'MNP: 2 um, gate at vdd over vlow, about 0.6 kOhm.')
     if kind == 'lsb':
         side, sw_w, sw_nf = LSB_MIM_UM, LSB_SW_W, LSB_SW_NF
     else:
@@ -202,7 +208,10 @@ text(-600, y0 + 300 * len(BITS) - 100,
      f'Gate isolation: Rg (20 kOhm) and Cd ({mim_pf(GATE_DECAP_UM):.2f} pF MIM) between each driver and its gate line keep\n'
      'the driver output off the ripple that the gates pick up from the switch nodes (4 units: 20 k x 0.6 pF = 12 ns).\n'
      'Bias: every switch node sees 200 kOhm (res_high_po) to its bit line vb_<bit>, which MNP holds\n'
-     'at vlow when on and MNM at vmid when off. 200 kOhm keeps the off-state loss under 2% of the tank Rp; node time constant about 70 ns.')
+     'at vlow when on and MNM at vmid when off. 200 kOhm keeps the off-state loss under 2% of the tank Rp; node time constant about 80 ns.\n'
+     'MNM is a low-threshold nfet, 4 um a finger and a finger for every two units. Its source sits at mid-rail, where a\n'
+     'standard nfet is below threshold at ss_cold: 16 um read 6.8 kOhm and let the MSB line rise 0.44 V above vmid after enable.\n'
+     'The low-threshold one reads 0.8 kOhm at 16 um.')
 
 # ---- parasitics ----
 text(1000, -720,
