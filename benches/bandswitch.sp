@@ -29,7 +29,8 @@ vband  band_s 0      pwl(0 {band0*vdd} {tstep} {band0*vdd} {tstep+50p} {band1*vd
 rband  band_s band   1k
 vb3    b3_s   0      pwl(0 {msb0*vdd} {tstep} {msb0*vdd} {tstep+50p} {msb1*vdd})
 rb3    b3_s   b3     1k
-* code 0 or 8, trim code 4 (nominal), vtune at the band-select voltage
+* code 0 or 8, trim code 4 (nominal), vtune at V_cal (1.10 V), where the synthesizer
+* holds it while the band and code are chosen
 vb2    b2_s   0      0
 rb2    b2_s   b2     1k
 vb1    b1_s   0      0
@@ -42,7 +43,7 @@ vt1    t1_s   0      0
 rt1    t1_s   t1     1k
 vt0    t0_s   0      0
 rt0    t0_s   t0     1k
-vvtune vtune_s 0     0.9
+vvtune vtune_s 0     1.10
 rvtune vtune_s vtune 1k
 
 * A running case starts near its swing (17.5 mV a side about 0.6 V); the enable

@@ -3,9 +3,9 @@
 // ------------------------------------------------------------------------------
 
 module bandsel #(
-    parameter int EN_WAIT       = 64,   // 1.23 us at 52 MHz: over the 1 us rule, 13 times the 96 ns start-up to 90%
-    parameter int BAND_WAIT     = 64,   // 1.23 us at 52 MHz: 2.8 times the 432 ns band-change settling
-    parameter int CODE_WAIT     = 16,   // 0.31 us at 52 MHz: 2.7 times the 112 ns MSB settling, slowest corner
+    parameter int EN_WAIT       = 53,   // 1.02 us at 52 MHz: the 1 us floor, over 1.5 times the 327 ns enable settling (ss_cold)
+    parameter int BAND_WAIT     = 20,   // 0.38 us at 52 MHz: 1.5 times the 255 ns band-change settling (ss_cold)
+    parameter int CODE_WAIT     = 25,   // 0.48 us at 52 MHz: 1.5 times the 319 ns MSB settling (ss_cold)
     parameter int CLOSE_TIMEOUT = 32,   // 0.62 us at 52 MHz: the closed flag needs 3 div_clk and 3 clk_ref cycles
     parameter int REACH_WEIGHT  = 57    // 256 r_lb / (r_lb + r_hb) of the typical model: low band code 0 reaches 24 MHz up, high band code 15 84 MHz down
 ) (
@@ -32,6 +32,7 @@ module bandsel #(
     localparam logic [WAIT_BITS-1:0] EN_TIME    = WAIT_BITS'(EN_WAIT);
     localparam logic [WAIT_BITS-1:0] BAND_TIME  = WAIT_BITS'(BAND_WAIT);
     localparam logic [WAIT_BITS-1:0] CODE_TIME  = WAIT_BITS'(CODE_WAIT);
+    localparam logic [WAIT_BITS-1:0] BOTH_TIME  = (BAND_WAIT > CODE_WAIT) ? BAND_TIME : CODE_TIME;
     localparam logic [TIME_BITS-1:0] WINDOW_END = TIME_BITS'(WINDOW - 1);
     localparam logic [TIME_BITS-1:0] TIMEOUT    = TIME_BITS'(CLOSE_TIMEOUT);
     localparam logic [8:0]           WEIGHT     = 9'(REACH_WEIGHT);
@@ -343,7 +344,9 @@ module bandsel #(
             default: state_next = IDLE;
         endcase
 
-        set_wait = (set_band != band) ? BAND_TIME : (set_code != code) ? CODE_TIME : '0;
+        // a band change that also moves the code waits for the slower of the two
+        set_wait = (set_band != band && set_code != code) ? BOTH_TIME
+                 : (set_band != band) ? BAND_TIME : (set_code != code) ? CODE_TIME : '0;
         if (set_apply && set_wait > settle_count)
             settle_next = set_wait;
 

@@ -10,11 +10,12 @@ module bandsel_tb;
     // ---------------------------------------------------------------------------
     localparam int  MAX_TARGETS     = 1024;
     localparam real SPECIAL_REF_MHZ = 52.0;
-    localparam real STARTUP_NS      = 200.0;
-    localparam real BAND_LAG_NS     = 500.0;   // above the 432 ns band-change settling
-    localparam real CODE_LAG_NS     = 150.0;   // above the 112 ns MSB settling
-    localparam real EN_RULE_NS      = 1000.0;  // least time from en, or a band change, to a count window
-    localparam real CODE_RULE_NS    = 200.0;   // least time from a code change to a count window
+    localparam real STARTUP_NS      = 330.0;   // above the 327 ns enable settling (bandswitch, ss_cold)
+    localparam real BAND_LAG_NS     = 260.0;   // above the 255 ns band-change settling (ss_cold)
+    localparam real CODE_LAG_NS     = 320.0;   // above the 319 ns MSB settling (ss_cold)
+    localparam real EN_RULE_NS      = 1000.0;  // least time from en to a count window
+    localparam real BAND_RULE_NS    = 380.0;   // least time from a band change: 1.5 times its settling
+    localparam real CODE_RULE_NS    = 475.0;   // least time from a code change: 1.5 times the MSB settling
     localparam int  START_LIMIT     = 16;      // clk_ref cycles from start to busy
     localparam int  SEARCH_LIMIT    = 4096;    // clk_ref cycles from busy to done
     localparam int  ABORT_LIMIT     = 4;       // clk_ref cycles from en low to done
@@ -143,12 +144,10 @@ module bandsel_tb;
             end else begin
                 if ($realtime >= hold_until)
                     held = applied;
-                if (band != applied[4]) begin
-                    if ($realtime + BAND_LAG_NS > hold_until)
-                        hold_until = $realtime + BAND_LAG_NS;
-                end else if ($realtime + CODE_LAG_NS > hold_until) begin
+                if (band != applied[4] && $realtime + BAND_LAG_NS > hold_until)
+                    hold_until = $realtime + BAND_LAG_NS;
+                if (code != applied[3:0] && $realtime + CODE_LAG_NS > hold_until)
                     hold_until = $realtime + CODE_LAG_NS;
-                end
                 applied = {27'd0, band, code};
             end
         end
@@ -193,7 +192,7 @@ module bandsel_tb;
         code_change_ns = $realtime;
 
     always @(posedge dut.gate)
-        if ($realtime - en_rise_ns < EN_RULE_NS || $realtime - band_change_ns < EN_RULE_NS
+        if ($realtime - en_rise_ns < EN_RULE_NS || $realtime - band_change_ns < BAND_RULE_NS
             || $realtime - code_change_ns < CODE_RULE_NS)
             early = early + 1;
 

@@ -287,6 +287,9 @@ final run, whose figures the README reports with its commit.
   7. Leg B held off until the boost ended (about 65 ns after a band edge) let the high band run
      on leg A alone: amp_ratio_band_up 0.105 at tt (bandswitch, extracted blocks). Leg B now
      joins at a band rise at once: 0.365.
+  8. At a band fall leg B left with band_late, 7 ns after band, while the band switch was still
+     opening: amp_ratio_band_down 0.525 at tt with vtune at V_cal. Leg B now follows band_hold,
+     which falls about 60 ns after band (Swing through a band step, below): 0.642.
 - **Cause:** the gate line's filter (150 kOhm, 20.4 pF, about 3 us) must be bypassed for every
   edge, and the bypass, the boost and leg B's switching must follow each other in a fixed order.
 - **Fix:** as listed; the tail's noise at 1 MHz is 0.103 nA/rtHz at tt.
@@ -336,3 +339,39 @@ final run, whose figures the README reports with its commit.
 - **Still open:** the model's df/dI_tail at the high band's top is -8.46 MHz/mA against
   -12.28 MHz/mA on transistors (tune deck at iref 47.5, 50 and 52.5 uA, tt, a scratch run), so the
   tail term is about 3 dB optimistic; the cause has not been found.
+
+## Swing through a band step
+- **Failed:** with leg B joining at a band rise at once, amp_ratio_band_up was 0.365 at tt and
+  0.344 at ss_cold (bandswitch, extracted blocks, vtune 0.9 V), against 0.5. Three attempts on
+  the band switch's gate drive, each a scratch run of the band-up case at tt with the extracted
+  band switch's netlist edited (differential peak in 1 ns windows over its value at 190 to
+  200 ns; 0.38 as drawn):
+  1. Gate resistor 10 kOhm to 1 kOhm and the final driver four times wider: 0.144. The switch
+     closes in about 1 ns and the swing falls further, though for a shorter time.
+  2. Gate resistor at 30 kOhm: 0.342.
+  3. The pull-downs' gate resistor five times longer, so sa and sb are pulled to vlow only after
+     the switch has closed: 0.356.
+- **Cause:** the closing switch passes through a resistance near the reactance of its off
+  capacitance, where the L2 branch presents several times the tank's own loss, and the
+  current-limited swing follows within a few ns; a faster edge trades that loss for the charge
+  of the off capacitance, dumped at once. An ideal 1.7, 2.6 and 3.4 mA added to the core's top
+  for 40 ns from the step (same scratch run) gave 0.52, 0.58 and 0.64: the swing needs current
+  while the switch closes, not a different edge.
+- **Fix:** leg C in the tail, 3.4 mA of leg A's unit on the filtered gate line, switched in its
+  drain for about 60 ns after a band rise (band through 70 kOhm and 0.85 pF), and leg B held
+  through band_hold for about 60 ns after a band fall. With 2.6 mA, 0.59 at tt and 0.50 at
+  ss_cold (vtune at V_cal); with 3.4 mA and band_hold, amp_ratio_min 0.642 at tt and 0.665 at
+  ss_cold (bandswitch, extracted blocks).
+
+## Capacitor array's off-state bias after an MSB step
+- **Failed:** settle_msb_down 649 ns at tt (bandswitch, extracted blocks, on the tree of the
+  design review entries' commit), and a run of the same case to 3 us found the frequency still
+  moving until 1050 to 1125 ns: the 1 us run read its settling on a moving trace. After enable
+  the frequency drifted about 0.2 MHz every 100 ns.
+- **Cause:** vmid, from 40 kOhm a side with 5 pF, takes the charge of every switch node that
+  turns off (44 nodes of about 0.4 pF behind 200 kOhm), a time constant near 450 ns; and MNM,
+  a 1 um standard nfet with its source at mid-rail, was below threshold at ss_cold (6.8 kOhm at
+  16 um), so the MSB line rose 0.44 V above vmid after enable.
+- **Fix:** the divider at 3 kOhm a side (0.3 mA, res_high_po 2.85 um wide) and MNM a
+  low-threshold nfet of 4 um a finger, one finger for every two units (0.8 kOhm for the MSB);
+  MNP 2 um. settle_msb_down 241 ns at tt and 319 ns at ss_cold, settle_en 230 and 327 ns.
