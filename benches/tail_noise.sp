@@ -82,23 +82,30 @@ echo "tail_noise_na = $&tail_noise_na"
 * ---- band steps ----
 * The error is read 1 us after each edge against the op of the new state; the gate
 * line's own time constant is about 3 us, so a transient final value would need 15 us.
-save i(vtop) v(fs)
+save i(vtop) v(xtail.shot) v(fs)
 tran 1n 4.2u
 let itail = i(vtop)*1e3
+let shot_high = v(xtail.shot) gt $vdd_v/2
 let fs_high = v(fs) gt $vdd_v/2
 meas tran i_after_fall find itail at=1.1u
 meas tran i_after_rise find itail at=4.1u
-meas tran shot_fall integ fs_high from=100n to=1000n
-meas tran shot_rise integ fs_high from=3100n to=4000n
+meas tran shot_fall integ shot_high from=100n to=1000n
+meas tran shot_rise integ shot_high from=3100n to=4000n
+meas tran fs_fall integ fs_high from=100n to=1000n
+meas tran fs_rise integ fs_high from=3100n to=4000n
 let err_fall = abs(i_after_fall - $band0_ma)/$band0_ma*100
 let err_rise = abs(i_after_rise - $band1_ma)/$band1_ma*100
 let tail_settle_pct = (err_fall + err_rise + abs(err_fall - err_rise))/2
 let pulse_ns = shot_fall*1e9
 let pulse_rise_ns = shot_rise*1e9
+let fs_fall_ns = fs_fall*1e9
+let fs_rise_ns = fs_rise*1e9
 echo "settle_fall_pct = $&err_fall"
 echo "settle_rise_pct = $&err_rise"
 echo "tail_settle_pct = $&tail_settle_pct"
 echo "pulse_ns = $&pulse_ns"
 echo "pulse_rise_ns = $&pulse_rise_ns"
+echo "fs_fall_ns = $&fs_fall_ns"
+echo "fs_rise_ns = $&fs_rise_ns"
 .endc
 .end

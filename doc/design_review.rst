@@ -63,8 +63,8 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - moderate
      - Pull-down nfets when on (1 kOhm first, 20 um and about 40 Ohm since they also damp
        the nodes' second-harmonic resonance); the logic waits 1.5 times the measured
-       settling after a band or code change (20 and 25 clk_ref cycles at 52 MHz).
-     - bandswitch settle_ns at tt and ss_cold; logic bench with a 260 ns band and 320 ns
+       settling after a band or code change (37 and 25 clk_ref cycles at 52 MHz).
+     - bandswitch settle_ns at tt and ss_cold; logic bench with a 470 ns band and 320 ns
        code lag (the settling at ss_cold), which fails a search whose count window opens
        less than 1.5 times the settling after a change.
    * - DR-7
@@ -118,7 +118,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
        time measured on transistors (at least 1 us); the logic bench starts before en and
        models start-up.
      - bandsel waits 53 clk_ref cycles (1.02 us at 52 MHz) after en; the logic bench starts
-       before en, models a 330 ns start-up (the enable settling at ss_cold), and fails any
+       before en, models a 370 ns start-up (the enable settling at ss_cold), and fails any
        search whose first window opens less than 1 us after en.
    * - R2-3
      - The nearer-reading rule takes the high band for a target inside the overlap when
@@ -212,7 +212,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
        held at RF ground and tied to vb (about 30 ns, 5 mV); vb comes from the tail's
        50 uA in 600 Ohm with a MIM; the n-well through 10.9 kOhm with a MIM. The band
        switch's and the capacitor array's off-state bias were found slow as well and made
-       fast (design failures): settle_ns 241 ns at tt and 327 ns at ss_cold.
+       fast (design failures): settle_ns 246 ns at tt and 467 ns at ss_cold.
      - varactor_settle gate_settle_mv (project row, tt and ss_cold: common-mode steps and a
        swing step); bandswitch settle_ns (project row band_settle, tt and ss_cold); the
        planted fault with the gate feed 100 times too long.
@@ -225,8 +225,8 @@ or run of this project that covers it; "pending" names the open item in signoff/
        about 60 ns after a band fall; leg C, 3.4 mA, for about 60 ns after a band rise
        while the band switch closes; the MSB switched in two gate groups (design failures:
        swing through a band step).
-     - bandswitch amp_ratio_min (project row band_step_amplitude, tt and ss_cold): 0.642 at
-       tt and 0.665 at ss_cold.
+     - bandswitch amp_ratio_min (project row band_step_amplitude, tt and ss_cold): 0.662 at
+       tt and 0.666 at ss_cold.
    * - DR-20
      - The varactor's C-V edge sits near 1.13 to 1.19 V: local Kvco 15 to 329 MHz/V within
        high band code 0, reach from 0.9 V 49.5 MHz up and 175 MHz down, supply pushing 60 to

@@ -14,14 +14,18 @@ class SimError(RuntimeError):
 
 
 def ngspice(deck_path, log_path):
-    """Run one deck in batch in its own folder; return the log's text. Raise SimError on a
-    non-zero exit or an error, fatal, time-step or abort line in the log."""
+    """Run one deck in batch in its own folder; return the log's text (ngspice's standard
+    output). Its notes and warnings go to a .err file beside the log: written into the same
+    file they can land inside a printed line and cut it. Raise SimError on a non-zero exit or
+    an error, fatal, time-step or abort line in either file."""
     deck_path, log_path = Path(deck_path), Path(log_path)
-    with open(log_path, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=out, stderr=subprocess.STDOUT,
+    err_path = log_path.with_suffix(".err")
+    with open(log_path, "w") as out, open(err_path, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=out, stderr=err,
                               cwd=deck_path.parent)
     text = log_path.read_text(errors="replace")
-    bad = [ln for ln in text.split("\n") if FAILURE.search(ln)]
+    notes = err_path.read_text(errors="replace")
+    bad = [ln for ln in (text + "\n" + notes).split("\n") if FAILURE.search(ln)]
     if done.returncode or bad:
         raise SimError(f"ngspice failed on {deck_path.name} (exit {done.returncode}): {bad[:2]}; see {log_path}")
     return text

@@ -168,7 +168,9 @@ set row_top      -72.5
 set tracks(upper) {vss -60.0 vdd -61.0 bandb -62.0 gsw_d -63.0 pdg_d -64.0 nx -65.0
                    pullb -66.0 pull -67.0 stack1 -68.0 stack2 -69.0
                    upa -70.0 upb -70.0 downa -71.0 downb -71.0}
-set tracks(lower) {band -102.5 en -103.5 bandb -104.5 vm -105.5 vlow -106.5 gsw -107.5 pdg -108.5
+# en is kept off bandb's neighbours: beside it, 15 fF of track coupling kicked bandb 67 mV
+# over vdd at every enable (start-up bench, ff_cold)
+set tracks(lower) {en -102.5 band -103.5 vm -104.5 bandb -105.5 vlow -106.5 gsw -107.5 pdg -108.5
                    fs -109.5 pullb -110.5 pull -111.5}
 
 # ---- DC blocks Cb1 (la to sa) and Cb2 (lb to sb) ----
@@ -358,6 +360,7 @@ transistor nfet_01v8 MN8 -88.5 2 1 vss pull pullb 1
 transistor nfet_01v8 MN5 -91.5 2 1 stack1 pullb fs 0
 transistor nfet_01v8 MN6 -94.5 2 1 stack2 stack1 bandb 0
 transistor nfet_01v8 MN7 -97.5 2 1 vss stack2 en 1
+mim CPB 10 -106.0 upper pullb  ;# 0.22 pF holds pullb at an en edge
 foreach {net x} {pull -72.5 pullb -86.75} {
     stub upper $net $x [expr {$row_top - 13.5}]
     stub lower $net $x [expr {$row_top - 13.5}]

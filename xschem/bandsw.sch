@@ -361,3 +361,8 @@ C {devices/lab_pin.sym} -80 1230 0 0 {name=lmn8s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 1200 0 0 {name=lmn8b sig_type=std_logic lab=vss}
 T {pullb = NAND(fs, bandb, en) drives the MPUs, pull = NOT pullb the MNDs: with band = 1
 or en = 0 the mid pull is off and the pull-downs rule alone.} -600 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1500 0 0 {name=CPB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 1470 0 0 {name=lcpbt sig_type=std_logic lab=pullb}
+C {devices/lab_pin.sym} -100 1530 0 0 {name=lcpbb sig_type=std_logic lab=vss}
+T {CPB: 0.22 pF MIM on pullb. The NAND's two 2 um pull-ups hold pullb at vdd, and at every en
+edge MP7's gate-drain charge lifted it 30 mV over vdd (2.01 V at ff_cold, start-up bench).} -60 1480 0 0 0.2 0.2 {}

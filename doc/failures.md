@@ -328,7 +328,8 @@ final run, whose figures the README reports with its commit.
   blocks.
 - **Fix:** while the tail's settling pulse (fs) is high, band is low and en is high, each node
   is pulled to mid-rail through its own switched 1.47 kOhm divider (about 19 ns): settle_band_down
-  168 ns at tt. The pull adds about 22 fF to each switch node.
+  168 ns at tt. The pull adds about 22 fF to each switch node. fs was first the tail's one-shot, which fires
+  at enable as well (Start-up slowed by the mid-rail pull, below).
 
 ## Model of the tail's frequency path
 - **Failed:** the tail current's path into the frequency through the tank's common mode, read by
@@ -375,3 +376,47 @@ final run, whose figures the README reports with its commit.
 - **Fix:** the divider at 3 kOhm a side (0.3 mA, res_high_po 2.85 um wide) and MNM a
   low-threshold nfet of 4 um a finger, one finger for every two units (0.8 kOhm for the MSB);
   MNP 2 um. settle_msb_down 241 ns at tt and 319 ns at ss_cold, settle_en 230 and 327 ns.
+
+## Device stress at the drain switches' gate drivers
+- **Failed:** the tune points' stress reached 1.9955 V at ff_cold, 1.9949 V at ff_hot and 1.996 V
+  at the crossing ss_caplo_hv, across the pull-up of leg B's switch driver (xtail.xmpg1, drain
+  to source; the CI run of the commit before this fix).
+- **Cause:** MPBS, 300 um, couples top's ripple at twice the oscillation (about 70 mV peak to
+  peak at ff) into its gate, which the NAND held only through its own transistors: the gate
+  swung from -15 to +20 mV, and leg C's off gate rode 4 mV above vdd. A 2 pF MIM on the gate
+  left -3 mV (1.982 V; scratch run of one high-band tune point at ff_cold).
+- **Fix:** each driver reaches its switch's gate through about 5 kOhm, with a 0.52 pF MIM on the
+  driver's output, as the band switch's gate is isolated: 1.9803 V at the same point, where the
+  band switch's own residue is again the largest (scratch run, ff_cold).
+
+## Start-up slowed by the mid-rail pull
+- **Failed:** t90 of the low band's start-up 193 ns at tt, 222 ns at ss_cold and 230 ns at ss_hot
+  against 200 ns (start-up bench, extracted blocks; the CI run of the leg C commit), where it had
+  been under 100 ns.
+- **Cause:** fs was the tail's one-shot, high for about 130 ns after enable as well as after a
+  band edge, so the band switch pulled its off nodes to mid-rail through 1.47 kOhm while the low
+  band started: about 25 Ohm in series with the off L2 branch, near half the tank's own loss.
+  With fs held low t90 was 99 ns at tt (scratch run).
+- **Fix:** fs is now a pulse of its own, about 90 to 130 ns after a band fall only (band through
+  150 kOhm and 0.85 pF); after enable the off nodes are lifted close to mid-rail by the tank's
+  common-mode step, as before the pull: settle_en 235 ns at tt, t90 127 to 147 ns at ss_cold
+  and 74 to 80 ns at ff_cold.
+
+## Band switch logic kicked over vdd at enable
+- **Failed:** the start-up stress reached 2.047 V at ff_cold, across the gate of the band
+  switch's driver (bandb) and, 2.010 V, of its mid-pull inverter (pullb) (start-up bench, the
+  same CI run).
+- **Cause:** bandb ran beside en in the lower channel (15 fF), and bandb sits at 1.87 V behind
+  its 2 um inverter, which also feeds the off-state divider; pullb, held by two 2 um pull-ups,
+  took MP7's gate-drain charge at every en edge.
+- **Fix:** the lower channel reordered so that en runs beside band (bandb to en 5.4 fF), and a
+  0.22 pF MIM on pullb: 2.0008 V, now at the tail's en inverter (xtail.xmpi1), the residue the
+  open stress row already names.
+
+## Model bench cut by ngspice's notes
+- **Failed:** the model bench stopped at ff_cold with "no line 'noise_vtune_node0_10 = value'"
+  (the same CI run).
+- **Cause:** ngspice's notes, on standard error, went into the same log file as its printed
+  values and landed inside one of them ("noise_vtuNote: Starting dynamic gmin stepping").
+- **Fix:** every ngspice run writes its notes to a .err file beside its log; both are searched
+  for errors, and only the log is read for values.
