@@ -361,6 +361,7 @@ transistor nfet_01v8 MN5 -91.5 2 1 stack1 pullb fs 0
 transistor nfet_01v8 MN6 -94.5 2 1 stack2 stack1 bandb 0
 transistor nfet_01v8 MN7 -97.5 2 1 vss stack2 en 1
 mim CPB 10 -106.0 upper pullb  ;# 0.22 pF holds pullb at an en edge
+mim CPL 10 -121.0 upper pull   ;# 0.22 pF holds pull off sa's swing in the low band
 foreach {net x} {pull -72.5 pullb -86.75} {
     stub upper $net $x [expr {$row_top - 13.5}]
     stub lower $net $x [expr {$row_top - 13.5}]

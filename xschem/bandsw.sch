@@ -366,3 +366,8 @@ C {devices/lab_pin.sym} -100 1470 0 0 {name=lcpbt sig_type=std_logic lab=pullb}
 C {devices/lab_pin.sym} -100 1530 0 0 {name=lcpbb sig_type=std_logic lab=vss}
 T {CPB: 0.22 pF MIM on pullb. The NAND's two 2 um pull-ups hold pullb at vdd, and at every en
 edge MP7's gate-drain charge lifted it 30 mV over vdd (2.01 V at ff_cold, start-up bench).} -60 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1650 0 0 {name=CPL model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 1620 0 0 {name=lcplt sig_type=std_logic lab=pull}
+C {devices/lab_pin.sym} -100 1680 0 0 {name=lcplb sig_type=std_logic lab=vss}
+T {CPL: 0.22 pF MIM on pull. In the low band the MNDs' drains follow sa and sb's swing through
+RD, and their gate-drain charge took pull 3 mV below vss (1.983 V across MP8 at ff_hot, tune bench).} -60 1630 0 0 0.2 0.2 {}
