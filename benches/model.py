@@ -134,7 +134,14 @@ def main():
     sweeps = {}
     for band, c, v, f in full:
         sweeps.setdefault((band, c), []).append((v, f))
-    equal = [measure.equal_reach_vtune(*zip(*sorted(points))) for points in sweeps.values()]
+    try:
+        equal = [measure.equal_reach_vtune(*zip(*sorted(points))) for points in sweeps.values()]
+    except measure.MeasureError as undefined:
+        # Where a setting's frequency does not fall with vtune its reach has no meaning; the
+        # C-V row (cv_reversals) and the band select already fail on it, so the figure is left
+        # out and said so, and the bench goes on to print the rows.
+        log(f"equal-reach vtune not computed: {undefined}")
+        equal = []
     try:
         table = logicsim.read_table(table_path)
     except logicsim.LogicSimError as rejected:
@@ -167,11 +174,11 @@ def main():
         "cv_reversals": cv_reversals,
         "bandsel_failures": bandsel_failures,
         "bandsel_targets": bandsel_targets,
-        "v_equal_reach_v": float(np.median(equal)),
-        "v_equal_reach_min_v": min(equal),
-        "v_equal_reach_max_v": max(equal),
         **paths,
     }
+    if equal:
+        figures.update({"v_equal_reach_v": float(np.median(equal)),
+                        "v_equal_reach_min_v": min(equal), "v_equal_reach_max_v": max(equal)})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

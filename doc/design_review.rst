@@ -191,7 +191,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
        estimate prints -123 dBc/Hz.
      - serious
      - The legs' gate line filtered (150 kOhm, 20.4 pF of MIM to vdd), bypassed by a
-       one-shot for about 130 ns after each edge of en and band: 0.103 nA/rtHz at tt. The
+       one-shot for 108 to 148 ns after each edge of en and band: 0.090 nA/rtHz at tt. The
        model prints the estimate of every path beside the specification's: the core, the
        tail (directly and through the tank's common mode, added in amplitude), the tank's
        common mode, the gate feeds, vb and the vtune source, at each band's top and at its
@@ -212,7 +212,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
        held at RF ground and tied to vb (about 30 ns, 5 mV); vb comes from the tail's
        50 uA in 600 Ohm with a MIM; the n-well through 10.9 kOhm with a MIM. The band
        switch's and the capacitor array's off-state bias were found slow as well and made
-       fast (design failures): settle_ns 246 ns at tt and 467 ns at ss_cold.
+       fast (design failures): settle_ns 246 ns at tt and 469 ns at ss_cold.
      - varactor_settle gate_settle_mv (project row, tt and ss_cold: common-mode steps and a
        swing step); bandswitch settle_ns (project row band_settle, tt and ss_cold); the
        planted fault with the gate feed 100 times too long.
@@ -225,7 +225,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
        about 60 ns after a band fall; leg C, 3.4 mA, for about 60 ns after a band rise
        while the band switch closes; the MSB switched in two gate groups (design failures:
        swing through a band step).
-     - bandswitch amp_ratio_min (project row band_step_amplitude, tt and ss_cold): 0.662 at
+     - bandswitch amp_ratio_min (project row band_step_amplitude, tt and ss_cold): 0.653 at
        tt and 0.666 at ss_cold.
    * - DR-20
      - The varactor's C-V edge sits near 1.13 to 1.19 V: local Kvco 15 to 329 MHz/V within
@@ -236,13 +236,16 @@ or run of this project that covers it; "pending" names the open item in signoff/
        typical model, is 1.10 V (its median over the 32 settings). Moving the band-select
        search to V_cal is open (pending bandsel_vcal).
      - sweep kvco_local_ratio, reach_ratio, pushing_mhz_per_v at low band code 15 and high
-       band code 0 (quoted); model v_equal_reach_v at every corner.
+       band code 0 (quoted); model v_equal_reach_v at every corner. At tt: reach 130.5 MHz up
+       and 107.3 MHz down from V_cal at high band code 0 (reach_ratio 1.26), but the local
+       Kvco still spans 24 to 326 MHz/V there and the pushing is 67.4 MHz/V: the edge moved
+       with vb, the spread and the pushing did not, and both stay quoted without a limit.
    * - DR-25
      - 150 kOhm and 10 pF, leg B switched in its drain: the gate line jumps 10 mV at a band
        edge and the tail current is still 5 to 7% off 1 us later.
      - serious
      - The one-shot fires on every edge of en and band and shorts the filter resistor for
-       about 130 ns; leg B is switched in its drain.
+       108 to 148 ns over the corners; leg B is switched in its drain.
      - tail_noise tail_settle_pct (project row tail_settle, tt and ss_cold): the current
        1 us after each band edge against that state's operating point.
    * - DR-26
@@ -251,7 +254,7 @@ or run of this project that covers it; "pending" names the open item in signoff/
      - serious
      - 20.4 pF with 150 kOhm; a boost pre-mirror leg of 1.0 mA with its own diode while the
        one-shot's first half lasts.
-     - tail_noise at tt (0.103 nA/rtHz); startup t90_ns at every corner.
+     - tail_noise at tt (0.090 nA/rtHz); startup t90_ns at every corner.
    * - DR-27
      - No single reach weight serves every corner; with vb >= 0 the C-V edge cannot come
        below about 1.13 V.

@@ -369,7 +369,7 @@ def plot_band_steps(steps, label):
     bottom.set_ylabel("cycle peak (V)")
     bottom.set_xlabel("time after the band step (ns)")
     bottom.set_ylim(bottom=0)
-    top.set_title(f"Band steps at {STEP_CORNER}: high band code 0 and low band code 0, vtune 0.9 V",
+    top.set_title(f"Band steps at {STEP_CORNER}: high band code 0 and low band code 0, vtune at V_cal, 1.10 V",
                   fontsize=9)
     top.legend(fontsize=7, loc="center right", framealpha=0.9)
     top.grid(alpha=0.3)

@@ -4,8 +4,8 @@
 
 module bandsel #(
     parameter int EN_WAIT       = 53,   // 1.02 us at 52 MHz: the 1 us floor, over 1.5 times the 367 ns enable settling (ss_cold)
-    parameter int BAND_WAIT     = 37,   // 0.71 us at 52 MHz: 1.5 times the 467 ns band-change settling (ss_cold)
-    parameter int CODE_WAIT     = 25,   // 0.48 us at 52 MHz: 1.5 times the 316 ns MSB settling (ss_cold)
+    parameter int BAND_WAIT     = 37,   // 0.71 us at 52 MHz: 1.5 times the 469 ns band-change settling (ss_cold)
+    parameter int CODE_WAIT     = 25,   // 0.48 us at 52 MHz: 1.5 times the 315 ns MSB settling (ss_cold)
     parameter int CLOSE_TIMEOUT = 32,   // 0.62 us at 52 MHz: the closed flag needs 3 div_clk and 3 clk_ref cycles
     parameter int REACH_WEIGHT  = 57    // 256 r_lb / (r_lb + r_hb) of the typical model: low band code 0 reaches 24 MHz up, high band code 15 84 MHz down
 ) (

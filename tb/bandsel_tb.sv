@@ -11,10 +11,10 @@ module bandsel_tb;
     localparam int  MAX_TARGETS     = 1024;
     localparam real SPECIAL_REF_MHZ = 52.0;
     localparam real STARTUP_NS      = 370.0;   // above the 367 ns enable settling (bandswitch, ss_cold)
-    localparam real BAND_LAG_NS     = 470.0;   // above the 467 ns band-change settling (ss_cold)
-    localparam real CODE_LAG_NS     = 320.0;   // above the 316 ns MSB settling (ss_cold)
+    localparam real BAND_LAG_NS     = 470.0;   // above the 469 ns band-change settling (ss_cold)
+    localparam real CODE_LAG_NS     = 320.0;   // above the 315 ns MSB settling (ss_cold)
     localparam real EN_RULE_NS      = 1000.0;  // least time from en to a count window
-    localparam real BAND_RULE_NS    = 701.0;   // least time from a band change: 1.5 times its settling
+    localparam real BAND_RULE_NS    = 703.0;   // least time from a band change: 1.5 times its settling
     localparam real CODE_RULE_NS    = 475.0;   // least time from a code change: 1.5 times the MSB settling
     localparam int  START_LIMIT     = 16;      // clk_ref cycles from start to busy
     localparam int  SEARCH_LIMIT    = 4096;    // clk_ref cycles from busy to done

@@ -411,7 +411,10 @@ final run, whose figures the README reports with its commit.
   took MP7's gate-drain charge at every en edge.
 - **Fix:** the lower channel reordered so that en runs beside band (bandb to en 5.4 fF), and a
   0.22 pF MIM on pullb: 2.0008 V, now at the tail's en inverter (xtail.xmpi1), the residue the
-  open stress row already names.
+  open stress row already names. In the low band the tune points then found pull 3 mV below
+  vss (1.983 V across MP8 at ff_hot, the CI run of that fix): the MNDs' drains follow sa and
+  sb through RD. A second 0.22 pF MIM on pull: 1.9815 V at the same point, at the band switch's
+  own gate (scratch run).
 
 ## Model bench cut by ngspice's notes
 - **Failed:** the model bench stopped at ff_cold with "no line 'noise_vtune_node0_10 = value'"
@@ -420,3 +423,13 @@ final run, whose figures the README reports with its commit.
   values and landed inside one of them ("noise_vtuNote: Starting dynamic gmin stepping").
 - **Fix:** every ngspice run writes its notes to a .err file beside its log; both are searched
   for errors, and only the log is read for values.
+
+## Varactor-well fault not caught
+- **Failed:** in the CI run of commit 96a9727 the planted fault that ties the varactor's n-well
+  to vtune was not caught: the model bench exited at three corners with "equal reach: the
+  frequency must fall with vtune", so the C-V row gave no value instead of failing.
+- **Cause:** the equal-reach vtune, added to the model bench with V_cal, raised on a C-V that is
+  not monotonic, before the bench printed its rows.
+- **Fix:** where a setting's frequency does not fall with vtune the bench leaves the equal-reach
+  figure out, says so, and prints its rows: the fault's model bench at tt then misses
+  cv_monotonic (1 reversal; scratch run).
